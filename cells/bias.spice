@@ -1,0 +1,133 @@
+* ==============================================================================
+* bias.spice : reference mirrors, vref foot, vthr ladder, vgb
+* ==============================================================================
+.subckt bias vdd vss ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac
+
+* ------------------------------------------------------------------------------
+* PMOS reference and mirror outputs
+* ------------------------------------------------------------------------------
+* Legs are W=2 L=4 units of 25 nA. Current does not scale with W across the
+* kit's W bins, nor within the bin at W=1 to 2, so ib_dac takes two legs
+* of L=5.3 (18 nA each, set in simulation) in the same L bin.
+Xpref1  ibias  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpref2  ibias  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpref3  ibias  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpref4  ibias  ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpldr1  tap3   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpldr2  tap3   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpldr3  tap3   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpldr4  tap3   ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpota1  ib_ota ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpota2  ib_ota ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpcmp1  ib_cmp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpcmp2  ib_cmp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=4 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xpdac1  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpdac2  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* vthr ladder, 110 kOhm a step
+* ------------------------------------------------------------------------------
+* l=109.6 gives 110 kOhm at tt, head resistance included
+Xr1     tap1  vref  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
+Xr2     tap2  tap1  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
+Xr3a    tap3m tap2  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
+Xr3b    tap3  tap3m vss sky130_fd_pr__res_high_po w=0.35 l=109.6
+
+* ------------------------------------------------------------------------------
+* vref foot
+* ------------------------------------------------------------------------------
+* Each leg is three W=0.5 L=16 devices in series (L=48 in effect), which
+* puts vref near 0.75 V. A single W=0.42 L=20 device fails the BSIM4
+* parameter check at ss, so the long channel is built from a stack. Two
+* legs carry the 100 nA of the ladder.
+Xfa1    vref  vref fa1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfa2    fa1   vref fa2  vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfa3    fa2   vref vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfb1    vref  vref fb1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfb2    fb1   vref fb2  vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfb3    fb2   vref vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* vref decoupling, 11.6 pF (10.3 pF at cap low)
+Xcref1  vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Xcref2  vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Xcref3  vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Xcref4  vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* ib_det sink, one foot leg
+Xsd1    ib_det vref sd1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsd2    sd1    vref sd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsd3    sd2    vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* vgb follower
+* ------------------------------------------------------------------------------
+* vgb sits one weak-inversion Vgs below vref, so the process shifts of the
+* foot and the follower largely cancel.
+Xfol    vdd   vref vgb vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
+Xsg1    vgb   vref sg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsg2    sg1   vref sg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsg3    sg2   vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* The detector gate resistor returns carrier current into vgb, which the
+* 50 nA sink alone would rectify, so vgb gets 2 pF.
+Xcgb    vgb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ------------------------------------------------------------------------------
+* Threshold decode
+* ------------------------------------------------------------------------------
+* complements
+Xi1p    thr1b thr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xi1n    thr1b thr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xi0p    thr0b thr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xi0n    thr0b thr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sel1 = nor(cal, thr1, thr0b)
+Xa1p1   a1m   cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa1p2   a1n   thr1  a1m  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa1p3   sel1  thr0b a1n  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa1n1   sel1  cal   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa1n2   sel1  thr1  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa1n3   sel1  thr0b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sel2 = nor(cal, thr1b, thr0)
+Xa2p1   a2m   cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa2p2   a2n   thr1b a2m  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa2p3   sel2  thr0  a2n  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa2n1   sel2  cal   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa2n2   sel2  thr1b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa2n3   sel2  thr0  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sel3 = nor(cal, thr1b, thr0b)
+Xa3p1   a3m   cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa3p2   a3n   thr1b a3m  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa3p3   sel3  thr0b a3n  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa3n1   sel3  cal   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa3n2   sel3  thr1b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa3n3   sel3  thr0b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* sel0 = nor(sel1, sel2, sel3), so cal lands here
+Xa0p1   a0m   sel1  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa0p2   a0n   sel2  a0m  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa0p3   sel0  sel3  a0n  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.365 as=0.365 pd=3.1 ps=3.1
+Xa0n1   sel0  sel1  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa0n2   sel0  sel2  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa0n3   sel0  sel3  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Tap switches
+* ------------------------------------------------------------------------------
+* L=0.5 for low leakage between taps
+Xt0     vthr  sel0 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt1     vthr  sel1 tap1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt2     vthr  sel2 tap2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt3     vthr  sel3 tap3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vthr hold, 1 pF against comparator kickback
+Xcthr   vthr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* wire estimates
+Cw_tap1  tap1  vss 2f
+Cw_tap2  tap2  vss 2f
+Cw_tap3  tap3  vss 2f
+Cw_gate  ibias vss 5f
+.ends bias
