@@ -8,13 +8,16 @@ RTL_OUT := $(BUILD)/rtl
 CONFIGS := $(wildcard signoff/*.toml)
 CHAIN   := $(BUILD)/signoff/wurx.sim.chain/spec/chain/tt_rf_peak_0.03
 
-# Noise of the cal state at the comparator input, uV rms, from the .noise
-# estimate of bbnoise at tt (white part and the correlated 1/f part), and
-# the widest DAC step of trimrange at tt.
-SAR_SIGMA_UV   ?= 1300
-SAR_FLICKER_UV ?= 500
-SAR_TAU_CLK    ?= 50
-SAR_LSB_UV     ?= 2300
+# Cal-state noise at the comparator input, uV rms, split from the .noise
+# estimate of bbnoise at tt (2.59 mV, white 1.81 mV, 1/f corner 8.2 kHz):
+# 1/f power above 400 Hz is averaged within a bit like white noise and is
+# added to it; 1/f power from 77 Hz (one search) to 400 Hz changes between
+# bits and is modelled as a first-order process of 1 ms. The step is the
+# widest of trimrange at tt.
+SAR_SIGMA_UV   ?= 2190
+SAR_FLICKER_UV ?= 620
+SAR_TAU_CLK    ?= 100
+SAR_LSB_UV     ?= 2520
 
 .PHONY: all rtl chain sizing sarbench sarreset logic pytest signoff pending test clean
 .DELETE_ON_ERROR:

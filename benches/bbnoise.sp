@@ -60,9 +60,19 @@ set num_threads=1
 op
 let baseline = abs(v(bb_out) - v(vref))*1e3
 echo "baseline_receive_mv = $&baseline"
-noise v(bb_out,vthr) vrf dec 20 10 300k
+noise v(bb_out,vthr) vrf dec 20 10 300k 1
 let total = onoise_total
 set rx_total = "$&total"
+
+* OTA share from the pair, the load mirror and the driver. Its mirror units
+* add about 0.1 mV in quadrature at tt.
+let ota_sq = onoise_total.m.xcore.xota.xinp.msky130_fd_pr__nfet_01v8^2
+let ota_sq = ota_sq + onoise_total.m.xcore.xota.xinm.msky130_fd_pr__nfet_01v8^2
+let ota_sq = ota_sq + onoise_total.m.xcore.xota.xld.msky130_fd_pr__pfet_01v8^2
+let ota_sq = ota_sq + onoise_total.m.xcore.xota.xlo.msky130_fd_pr__pfet_01v8^2
+let ota_sq = ota_sq + onoise_total.m.xcore.xota.xdrv.msky130_fd_pr__pfet_01v8^2
+let ota_share = sqrt(ota_sq)*1e3
+set ota_share_mv = "$&ota_share"
 
 * ------------------------------------------------------------------ receive, vref quiet
 alter cquiet capacitance = 1
@@ -99,6 +109,7 @@ let vref_share_mv = sqrt($rx_total^2 - $rx_quiet^2)*1e3
 let noise_cal_mv  = $cal_total*1e3
 echo "noise_mv = $&noise_mv"
 echo "vref_share_mv = $&vref_share_mv"
+echo "ota_share_mv = $ota_share_mv"
 echo "noise_cal_mv = $&noise_cal_mv"
 echo "noise_cal_white_mv = $&noise_cal_white_mv"
 echo "flicker_corner_hz = $&flicker_corner_hz"

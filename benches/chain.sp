@@ -5,6 +5,7 @@
 .include cells/rx_analog.spice
 .include benches/host.inc
 .include benches/chain.inc
+.include benches/decode.inc
 
 * carrier: two idle bits, 1011 0011, two idle bits
 Venv env 0 pwl(0 0 {tp+20u} 0 {tp+20.02u} 1 {tp+30u} 1 {tp+30.02u} 0

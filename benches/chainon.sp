@@ -5,6 +5,7 @@
 .include cells/rx_analog.spice
 .include benches/host.inc
 .include benches/chain.inc
+.include benches/decode.inc
 
 * A steady carrier from power-up through reset and the first 300 us of the
 * search, which cal must keep off the detector, then the same pattern. A

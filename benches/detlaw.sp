@@ -38,11 +38,11 @@ Cdata   data    0       5f
 * second takes the bench currents I and 2 I, centred on that current.
 Vkgate  kgate   0       0.3
 Vksource ksource 0      1.1
-Xsense  0 kgate ksource ksource sky130_fd_pr__pfet_01v8 w=5 l=0.5
-+       ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsense  0 kgate ksource ksource sky130_fd_pr__pfet_01v8 w=10 l=1
++       ad=2.9 as=2.9 pd=20.58 ps=20.58
 Ikappa  0       replica 0.5u
-Xreplica 0 0 replica replica sky130_fd_pr__pfet_01v8 w=5 l=0.5
-+       ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xreplica 0 0 replica replica sky130_fd_pr__pfet_01v8 w=10 l=1
++       ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt baseband vdd vss det_out inm bb_out
 
-* input capacitor, 30 units of Cf for a ratio that tracks over corners
+* input capacitor, 40 units of Cf for a ratio that tracks over corners
 Xcin0   det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xcin1   det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xcin2   det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -34,6 +34,16 @@ Xcin26  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xcin27  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xcin28  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Xcin29  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin30  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin31  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin32  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin33  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin34  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin35  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin36  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin37  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin38  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Xcin39  det_out inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * feedback capacitor
 Xcf     bb_out  inm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9

@@ -59,18 +59,30 @@ Xsd2    sd1    vref sd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145
 Xsd3    sd2    vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
-* vgb follower
+* vgb follower and filter
 * ------------------------------------------------------------------------------
-* vgb sits one weak-inversion Vgs below vref, so the process shifts of the
+* vgb_raw sits one weak-inversion Vgs below vref, so the process shifts of the
 * foot and the follower largely cancel.
-Xfol    vdd   vref vgb vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
-Xsg1    vgb   vref sg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xsg2    sg1   vref sg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xsg3    sg2   vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfol    vdd     vref    vgb_raw vss sky130_fd_pr__nfet_01v8 w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
+Xsg1    vgb_raw vref    sg1     vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsg2    sg1     vref    sg2     vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xsg3    sg2     vref    vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* The detector gate resistor returns carrier current into vgb, which the
-* 50 nA sink alone would rectify, so vgb gets 2 pF.
-Xcgb    vgb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* The follower's own noise would reach the detector gate through R_g, so vgb
+* is fed from vgb_raw through a pseudo-resistor (two pfets at Vgs = 0, well on
+* the driven side) and held to vref by 20 pF. The pseudo-resistor is 8 GOhm
+* at tt, 1.1 TOhm at ss_cold and 75 MOhm at ff_hot, so the filter corner is
+* 0.9 Hz, 0.006 Hz and 100 Hz, and at tt the kT/C of the 20 pF falls mostly
+* below the band. vgb, the gate and det_out then move with vref, which cancels
+* the noise and the steps of vref at the baseband input. Only C_ac spoils the
+* tracking, by C_ac / (C_ac + 20 pF). The low corner at ss_cold slows the
+* power-up settling of vgb. The 20 pF takes about 10000 um2 of MIM.
+Xpv1    vgb     vgb     vgb_raw vgb_raw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpv2    vgb_raw vgb_raw vgb     vgb_raw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcgb1   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xcgb2   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xcgb3   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xcgb4   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------
 * Threshold decode
@@ -123,11 +135,15 @@ Xt2     vthr  sel2 tap2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 Xt3     vthr  sel3 tap3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vthr hold, 1 pF against comparator kickback
-Xcthr   vthr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Returned to vref, not vss. A tap change then only moves charge between the
+* plates of this cap, where a cap to vss dumped 22 mV x 1 pF into vref at each
+* cal edge.
+Xcthr   vthr vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire estimates
 Cw_tap1  tap1  vss 2f
 Cw_tap2  tap2  vss 2f
 Cw_tap3  tap3  vss 2f
 Cw_gate  ibias vss 5f
+Cw_vgb   vgb_raw vss 2f
 .ends bias

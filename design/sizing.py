@@ -17,7 +17,8 @@ CHARGE = 1.602176634e-19
 DEFAULT_BUDGET = Path(__file__).with_name("budget.toml")
 
 REQUIRED = {
-    "operating": ["temp_c", "vdd_v", "slope_n", "kappa_follower", "mu_cox_n_ua", "mu_cox_p_ua"],
+    "operating": ["temp_c", "vdd_v", "slope_n", "kappa_follower", "mu_cox_n_ua", "mu_cox_p_ua",
+                  "gm_over_id_pair", "gm_over_id_second", "preamp_slope_n"],
     "current": ["reference", "mirror_refs", "ladder", "vgb", "dac", "follower",
                 "ota_tail", "ota_second", "comparator", "limit", "target"],
     "signal": ["rf_peak_mv", "rf_low_mv", "coupling_loss", "hold_loss", "c_in_pf", "c_f_pf",
@@ -25,7 +26,7 @@ REQUIRED = {
                "comparator_delay_us", "bit_us", "c_hold_pf", "c_det_other_pf"],
     "ota": ["c_comp_pf", "c_load_pf", "slew_needed_v_us"],
     "dac": ["unit_na", "preamp_tail_ua", "codes", "unit_area_um2", "avt_mv_um"],
-    "trim": ["limit_mv", "widest_step_mv", "noise_cal_mv", "flicker_factor"],
+    "trim": ["limit_mv", "widest_step_mv", "noise_cal_mv", "flicker_factor", "samples_built"],
 }
 
 
@@ -180,8 +181,8 @@ def budget_report(data):
     n = op["slope_n"]
     micro, pico, milli = 1e-6, 1e-12, 1e-3
 
-    gm1 = gm_weak(cur["ota_tail"] * micro / 2.0, n, temp)
-    gm2 = gm_weak(cur["ota_second"] * micro, n, temp)
+    gm1 = op["gm_over_id_pair"] * cur["ota_tail"] * micro / 2.0
+    gm2 = op["gm_over_id_second"] * cur["ota_second"] * micro
     c_comp = ota_in["c_comp_pf"] * pico
     c_load = ota_in["c_load_pf"] * pico
     ota = miller_ota(gm1, gm2, c_comp, c_load, cur["ota_tail"] * micro)
@@ -200,10 +201,10 @@ def budget_report(data):
         at_gate = peak_mv * milli * (1.0 - sig["coupling_loss"])
         steps[label] = detector_step(at_gate, op["kappa_follower"], temp) * gain_path
 
-    lsb = dac_lsb(dac["unit_na"] * 1e-9, dac["preamp_tail_ua"] * micro, n, temp)
+    lsb = dac_lsb(dac["unit_na"] * 1e-9, dac["preamp_tail_ua"] * micro, op["preamp_slope_n"], temp)
     half_range = (dac["codes"] / 2.0 - 0.5) * lsb
     unit_sigma = dac["avt_mv_um"] * milli / math.sqrt(dac["unit_area_um2"])
-    gm_unit_ratio = gm_weak(dac["unit_na"] * 1e-9, n, temp) / (dac["unit_na"] * 1e-9)
+    gm_unit_ratio = 1.0 / (n * thermal_voltage(temp))
     carry_error_lsb = 3.0 * math.sqrt(15.0) * unit_sigma * gm_unit_ratio
 
     upper = sig["threshold_mv"] * (1.0 + sig["threshold_spread"]) + sig["hysteresis_mv"]
@@ -213,7 +214,7 @@ def budget_report(data):
     zero = zero_after_one(hot_step, loop["tau_s"], tau_det, sig["bit_us"] * micro,
                           sig["comparator_delay_us"] * micro, (lower - residual) * milli)
 
-    samples = majority_samples(trim["limit_mv"], trim["widest_step_mv"], trim["noise_cal_mv"],
+    samples_needed = majority_samples(trim["limit_mv"], trim["widest_step_mv"], trim["noise_cal_mv"],
                                trim["flicker_factor"])
     total = sum(cur[key] for key in ("reference", "mirror_refs", "ladder", "vgb", "dac",
                                      "follower", "ota_tail", "ota_second", "comparator"))
@@ -247,8 +248,11 @@ def budget_report(data):
         "zero_margin_sigma": zero["margin_v"] / milli / sig["noise_mv"],
         "lsb_mv": lsb / milli, "trim_half_range_mv": half_range / milli,
         "carry_error_3sigma_lsb": carry_error_lsb,
-        "majority_samples": samples,
-        "decision_sigma_mv": decision_sigma(trim["noise_cal_mv"], samples),
+        "majority_samples_needed": samples_needed,
+        "majority_samples_built": trim["samples_built"],
+        "decision_sigma_mv": decision_sigma(trim["noise_cal_mv"], trim["samples_built"]),
+        "half_step_plus_3_sigma_mv": trim["widest_step_mv"] / 2.0
+        + 3.0 * trim["flicker_factor"] * decision_sigma(trim["noise_cal_mv"], trim["samples_built"]),
         "current_total_ua": total, "current_limit_ua": cur["limit"],
         "current_target_ua": cur["target"],
         "sizes_w_over_l": sizes,

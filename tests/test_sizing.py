@@ -48,22 +48,30 @@ def test_rule_catches_weak_second_stage():
 
 
 # ------------------------------------------------------------------ own OTA
-# Hand values: I1 = 0.35 uA split in two, I2 = 2.15 uA, n = 1.3, 27 C
-# (UT = 25.87 mV), Cc = 0.18 pF, CL = 0.25 pF.
+# Hand values: I1 = 0.45 uA split in two at gm/Id 16.3 /V, I2 = 3.25 uA at
+# gm/Id 12.4 /V, Cc = 0.122 pF, CL = 0.25 pF:
+# gm1 = 16.3 x 0.225 uA = 3.668 uS, gm2 = 12.4 x 3.25 uA = 40.30 uS,
+# GBW = 3.668 uS / (2 pi 0.122 pF) = 4.785 MHz, zero = 52.57 MHz,
+# p2 = 40.30 uS / (2 pi 0.25 pF) = 25.66 MHz, slew = 0.45 uA / 0.122 pF.
 def test_own_ota_gm(budget):
     report = sizing.budget_report(budget)
-    assert report["gm1_us"] == pytest.approx(5.20, rel=0.01)
-    assert report["gm2_us"] == pytest.approx(63.9, rel=0.01)
+    assert report["gm1_us"] == pytest.approx(3.668, rel=0.001)
+    assert report["gm2_us"] == pytest.approx(40.30, rel=0.001)
     assert report["gm_ratio"] >= 10.0
 
 
 def test_own_ota_gbw_slew(budget):
     report = sizing.budget_report(budget)
-    assert report["gbw_mhz"] == pytest.approx(4.60, rel=0.01)
-    assert report["slew_v_us"] == pytest.approx(1.94, rel=0.01)
-    assert report["zero_mhz"] == pytest.approx(56.5, rel=0.01)
-    assert report["pole2_mhz"] == pytest.approx(40.7, rel=0.01)
+    assert report["gbw_mhz"] == pytest.approx(4.785, rel=0.001)
+    assert report["slew_v_us"] == pytest.approx(3.689, rel=0.001)
+    assert report["zero_mhz"] == pytest.approx(52.57, rel=0.001)
+    assert report["pole2_mhz"] == pytest.approx(25.66, rel=0.001)
     assert all(report["rules"].values())
+
+
+def test_own_ota_gain(budget):
+    report = sizing.budget_report(budget)
+    assert report["closed_loop_gain"] == pytest.approx(40.0, rel=0.01)
 
 
 def test_thermal_voltage():
@@ -78,10 +86,10 @@ def test_detector_law_small_signal():
     assert sizing.detector_step(1e-3, 0.75, 27.0) == pytest.approx(expected, rel=1e-3)
 
 
-def test_detector_law_budget(budget):
-    report = sizing.budget_report(budget)
-    assert report["step_30mv_mv"] == pytest.approx(163.0, rel=0.02)
-    assert report["step_15mv_mv"] == pytest.approx(42.0, rel=0.02)
+def test_detector_law_exact():
+    # (UT / kappa) ln I0(kappa Vp / UT) at 30 mV, kappa 0.75, 27 C: x = 0.8699,
+    # I0(x) = 1 + 0.18918 + 0.00895 + 0.00019 = 1.19832, so 34.49 mV x 0.18092
+    assert sizing.detector_step(30e-3, 0.75, 27.0) == pytest.approx(6.239e-3, rel=0.002)
 
 
 def test_closed_loop_tau():
