@@ -31,7 +31,7 @@ The table lists the ten cases of the first review.
      - C_hold of 2.33 pF MIM on det_out, follower at 0.5 uA, step budgeted
        with the law and the hold loss.
      - detlaw, step against the law at 30 and 15 mV with the real baseband
-       as load (row detector_step, at most 10 %). Result: @R1@
+       as load (row detector_step, at most 10 %). Result: met, 2.7 to 6.3 % over the three corners (step 3.40 mV at 30 mV at tt).
    * - R2
      - A switch on the detector gate left charge at release and a trimmed-in
        offset of about 8.5 mV.
@@ -39,7 +39,7 @@ The table lists the ten cases of the first review.
      - Gate biased from vgb through 100 kOhm of res_high_po, cal shorts
        rf_in on the pad side of C_ac, no switch on the gate.
      - chain, cal_step_mv (bb_out 10 us after done against before start,
-       row cal_step, at most 0.5 mV). Result: @R2@
+       row cal_step, at most 0.5 mV). Result: met, 0.21 to 0.31 mV over the three corners.
    * - R3
      - ngspice's gmin of 1e-12 S swamps the pseudo-resistor nodes and moves
        bb_out by tens of mV at ss_cold.
@@ -48,7 +48,7 @@ The table lists the ten cases of the first review.
        in an n-well tied to bb_out.
      - opgmin at ss_cold and ff_hot, gmin 1e-15 against 1e-16 (rows
        gmin_inm and gmin_bb, at most 0.1 mV, row baseline, at most 3 mV).
-       Result: @R3@
+       Result: gmin_inm met (under 0.001 mV), baseline met (1.87 mV at most), gmin_bb 0.13 mV at ss_cold, pending.
    * - R4
      - One comparator sample a bit leaves 23 to 35 % of parts above 1.5 mV
        in silicon, which the noiseless transient cannot show.
@@ -56,7 +56,7 @@ The table lists the ten cases of the first review.
      - Each bit is the majority of SAMPLES = 255 comparator samples, sized
        in design/sizing.py from the cal-state noise and the widest step.
      - sarbench, 1000 searches around a comparator with the .noise sigma,
-       white and correlated (row trim_decision, at most 1 %). Result: @R4@
+       white and correlated (row trim_decision, at most 1 %). Result: 7.5 % with the cal-state noise of bbnoise, pending.
    * - R5
      - The carrier envelope only raises bb_out, so a trip point below the
        baseline cannot be measured and code 0 cannot be reached.
@@ -67,7 +67,7 @@ The table lists the ten cases of the first review.
        and core through a resistive inverting stage, both ways.
      - trim, 20 seeds (rows offset_trimmed and offset_untrimmed); known
        answers of the measurement with both signs in tests/test_offset.py.
-       Result: @R5@
+       Result: 20 of 20 samples complete, offset after trim 1.14 mV at most, before trim 0.81 to 18.3 mV; the known-answer tests pass.
    * - R6
      - Binary DAC cells switch 31 units at the mid-scale carry, so a
        20-seed run passes or fails by luck.
@@ -75,7 +75,7 @@ The table lists the ten cases of the first review.
      - Bits 3 and 4 drive three unary cells of 8 units, units of 24 um2,
        every unit its own instance.
      - trimrange, trip at all 32 codes, widest step at the corners and over
-       20 mismatch samples (row trim_widest_step). Result: @R6@
+       20 mismatch samples (row trim_widest_step). Result: widest step 2.52 mV at tt, 2.99 mV at ff_hot, 2.56 to 3.27 mV over 20 samples at tt (reported).
    * - R7
      - A reset that leaves code 0 or 31, or a partial code, sticks data or
        loses the 15 mV pattern.
@@ -83,27 +83,27 @@ The table lists the ten cases of the first review.
      - Reset sets trim = 16, cal = 1 and done = 0 (cal high at reset
        follows case S2 below).
      - sarreset (reset values and unknowns at every phase of a search),
-       sarbench (reset in mid-search, then a full search). Result: @R7@
+       sarbench (reset in mid-search, then a full search). Result: sarreset 0 unknown outputs and 0 wrong reset values, sarbench 0 failures.
    * - R8
      - A ladder tap of about 4 MOhm put 11 mV rms of vref noise on the
        comparator.
      - moderate
      - vref on a diode-connected nfet foot with 11.6 pF of MIM.
      - bbnoise, .noise estimate of bb_out - vthr to 300 kHz and the vref
-       share (rows noise and noise_vref). Result: @R8@
+       share (rows noise and noise_vref). Result: 2.62 mV at tt (pending), vref share 0.24 mV (met).
    * - R9
      - The pseudo-resistor's sinh law gives 3 mV of droop a one and a
        ratcheting baseline.
      - moderate
      - Symmetric series pair of pfets, at most 10 pA at 200 mV.
      - pseudor at every corner (row pseudo_resistor), chain droop_mv.
-       Result: @R9@
+       Result: 9.3 pA at ff_hot at most (met); droop over the pattern -8.6 mV at tt and -15.9 mV at ss_cold, because the baseline rises after each burst (see doc/failures.rst, 1.5).
    * - R10
      - The current table left out vgb, the vref source, crossover current
        and the logic.
      - minor
      - Added to the budget; idd_ua excludes trim_sar.
-     - biascur, the current of every branch at tt. Result: @R10@
+     - biascur, the current of every branch at tt. Result: 5.46 uA in all at tt (reported).
 
 2 Second review
 ===============
@@ -128,7 +128,7 @@ Three further cases were found by reading the plan.
        and the zero after a one budgeted with noise and comparator delay in
        design/sizing.py.
      - chain prints highest_zero_mv at every corner (row zero_after_one);
-       sizing prints zero_margin_mv. Result: @S1@
+       sizing prints zero_margin_mv. Result: highest zero 13.0 mV below vthr at tt and 12.0 mV below at ff_hot; at ss_cold 7.3 mV below, where one zero after a one read as 1 (decode_30mv pending there). The budget gives a 2.2 sigma margin for a zero after a one with 2.59 mV of noise.
    * - S2
      - A carrier present while the baseline settles drives the search to
        its end code once cal shorts rf_in.
@@ -137,16 +137,23 @@ Three further cases were found by reading the plan.
        settles with rf_in shorted.
      - sarreset checks cal = 1 at reset; chainon runs the pattern with a
        carrier from power-up through the first 300 us of the search (row
-       decode_carrier_at_powerup). Result: @S2@
+       decode_carrier_at_powerup). Result: cal = 1 at reset checked by sarreset; chainon decodes with 0 bit errors at tt. A carrier through the whole search is not simulated (pending).
    * - S3
      - Fifteen samples a bit cannot hold 1.5 mV at 2 mV of noise: about
        8 % of trims end beyond it.
      - serious
      - SAMPLES raised to 255.
      - sarbench with SAMPLES = 15 at 2 mV gave 6.6 % (scratch run), with
-       255 it is the R4 row above. Result: @S3@
+       255 it is the R4 row above. Result: SAMPLES = 255; the estimate with the measured noise stays above 1 % (R4, pending).
 
 3 Runs
 ======
 
-@RUNS@
+The results above come from one run of ``signoff run signoff/wurx.toml``
+on commit f3bbd56 on 2026-12-25, schematic netlists with junction areas and
+estimated wire loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap
+high) and ff_hot (1.98 V, 70 C, res and cap low). The SAMPLES = 15 figure of
+S3 comes from a scratch build of sarbench that is not part of the project.
+The crossings of the specification (ss at 70 C, ff at 1.62 V, sf and fs) were
+run only for single blocks in scratch decks while designing, not for the
+chain.

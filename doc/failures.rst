@@ -32,7 +32,51 @@ of the budget, because the kit's pfet has a kappa of 0.44 to 0.47 and not
 the 0.75 that the budget assumed. At a closed-loop gain of 30 the 15 mV ones
 reached only 1.3 mV above the 22 mV threshold, under the upper trip point
 (chain at tt, 15 mV, three bit errors). The closed-loop gain was raised to
-40 (see 2.5).
+40 (Cin of 40 units of Cf), which brought the 15 mV ones to about 5 mV above
+vthr at tt.
+
+1.4 Noise of vgb and of the follower current
+--------------------------------------------
+In the first cut the vgb follower added 1.22 mV and the ib_det mirror about
+1.6 mV at the comparator input (bbnoise at tt, .noise estimate). Plain
+res_high_po and MIM filters could not help, because with the corner inside
+the band the kT/C noise of the filter capacitor stays in band (20 uV for
+10 pF, 0.8 mV at gain 40). vgb and the detector's mirror gate are now fed
+through pfet pseudo-resistors, which put the corners below 10 Hz, and vgb is
+held to vref by 20 pF. The bias and detector shares fell to 0.83 mV against
+a 0.7 mV target.
+
+1.5 Larger followers for noise
+------------------------------
+A follower of W=20 L=2 met the noise target (0.70 mV) but drew 4.3 fC of gate
+charge a 40 us burst from the filtered vgb, which fell 0.3 mV and left bb_out
+6.5 mV high after the burst at ff_hot. Wide short followers (W=40 L=1, W=30
+L=0.75) missed the detector law (12.1 and 9.7 % at tt, 15.7 and 13.3 % at
+ff_hot). W=10 L=1 was kept, which still leaves bb_out 2.5 to 3.6 mV high
+after a burst (scratch deck, tt and ff_hot).
+
+1.6 Kick on vref at each cal edge
+---------------------------------
+When cal toggled, bb_out - vref stepped by -2.8 and +1.5 mV and recovered over
+about 80 us, so chain's cal_step_mv read 3.4 mV at tt against 0.5 mV. The
+vthr hold capacitor went to vss, so each cal edge, which moves vthr by
+22 mV, dumped 22 fC into vref (+1.7 mV). The capacitor now goes to vref, and
+vgb follows vref, so det_out moves with inm. cal_step_mv fell to 0.28 mV at
+tt.
+
+1.7 Baseline rise after bursts at ss_cold
+-----------------------------------------
+With vgb held to vref by 20 pF and fed through a pseudo-resistor, each burst
+moves vgb, which recovers only through that pseudo-resistor (about 1 TOhm at
+ss_cold). Over the pattern at 30 mV the baseline rose 8.6 mV at tt and
+15.9 mV at ss_cold, where a zero after the last one sat 7.3 mV below vthr and
+read as 1 (chain, one bit error at ss_cold, the signoff run of section 3 of
+the design review). A scratch deck with R_g returned to vss instead of vgb
+cut the rise to 3.2 mV and put the highest zero 19 mV below vthr at tt, but
+cal_step_mv rose to 2.56 mV: the bias cell's tap switching still moves vref
+by about 80 uV at each cal edge, and without vgb following vref that reaches
+bb_out multiplied by 41. The row decode_30mv stands in signoff/pending for
+ss_cold.
 
 2 Baseband stage and OTA
 ========================
@@ -60,18 +104,40 @@ The input pair moved into moderate inversion (W/L 0.75), giving 10.1 to
 
 2.4 GBW under the 4.5 MHz target
 --------------------------------
-With gm2 of at least ten times gm1, gm1 is held near 3.6 uS, so Cc became
-0.133 pF and GBW 3.3 to 3.7 MHz (otaol). The closed-loop crossover is still
-133 to 149 kHz (loop), a time constant of 1.07 to 1.2 us, because the
-impedance of det_out raises the feedback factor.
+With gm2 of at least ten times gm1, gm1 was held near 3.6 uS, so Cc became
+0.133 pF and GBW 3.3 to 3.7 MHz (otaol). The second pass raised the OTA to
+3.8 uA (tail of 9 units, sink of 65), moved the loads and the driver to
+L=0.18 and cut Cc to 0.12 pF, giving 4.6 to 4.8 MHz with gm2/gm1 of 11.0 to
+11.3 and the second pole at 2.3 to 2.7 GBW.
 
-2.5 Noise at the comparator input
+2.5 Driver length against the second pole
+-----------------------------------------
+A driver at L=0.25 or L=0.2 put the second pole at 2.0 to 2.15 GBW at ff_hot
+whenever GBW at ss_cold reached 4.5 MHz. L=0.18 fixed that at the cost of
+open-loop gain (48 dB at ff_hot). With the loads left at L=0.25 the
+systematic offset was +4.2 mV at ff_hot, over the 3 mV baseline row, so the
+loads moved to L=0.18 too.
+
+2.6 Noise at the comparator input
 ---------------------------------
-bbnoise gave 3.20 mV rms at tt against a budget of 2.0 mV (a .noise
-estimate): OTA 2.27 mV (thermal 1.40, flicker 1.78), bias cell 1.65 mV (vgb
-follower 1.22, ib_det sink 1.02), detector 1.50 mV (ib_det diode 1.24,
-follower 0.75). Load degeneration of 300 kOhm cut the OTA share to 1.86 mV
-for 2.4 degrees of phase margin and was not kept.
+bbnoise gave 3.20 mV rms at tt against a budget of 2.0 mV in the first cut
+(a .noise estimate): OTA 2.27 mV (thermal 1.40, flicker 1.78), bias cell
+1.65 mV, detector 1.50 mV. Load degeneration of 300 kOhm cut the OTA share to
+1.86 mV for 2.4 degrees of phase margin and was not kept. After the second
+pass the total is 2.59 mV at tt, of which the OTA gives 2.49 mV (thermal
+1.49, flicker 1.99, of which the pair 1.63 and the loads 1.15). A pair of
+W=16 L=4 (64 um2) cut flicker but brought the open-loop phase margin to 27
+degrees, and long loads (W=0.42 L=3, W=1 L=4) cut their flicker only from
+0.86 to 0.69 mV while the mirror pole fell to 1.6 to 2.0 GBW. This row is
+still missed and stands in signoff/pending.
+
+2.7 gmin agreement at ss_cold
+-----------------------------
+bb_out at gmin 1e-15 and 1e-16 differs by 0.13 to 0.16 mV at ss_cold
+(opgmin) against 0.1 mV. A change of 1 nV on vdd moves bb_out by 0.05 mV at
+that operating point, and tighter tolerances make the operating point fail,
+so the figure is set by where the solver stops. It stands in
+signoff/pending.
 
 3 Comparator, trim DAC and bias
 ===============================
@@ -118,3 +184,23 @@ The tail went to 350 nA and the pair to W=12, giving about 2.1 mV.
 A PULSE with zero width held the ramp at its top, and a sweep of +/-42 mV
 found no crossing in 9 of 20 scratch mismatch samples. The ramp now has a
 20 ns width and sweeps -67 to +73 mV.
+
+4 Trim search
+=============
+
+4.1 Fifteen samples a bit
+-------------------------
+With 15 samples a bit and 2 mV of white noise at the comparator input, 6.6 %
+of 1000 searches ended above 1.5 mV (sarbench with SAMPLES = 15, scratch
+build). SAMPLES went to 255, which brings the white-noise decision error to
+0.2 mV rms.
+
+4.2 Correlated noise through the search
+---------------------------------------
+With the cal-state noise of bbnoise at tt (2.59 mV, white 1.81 mV, 1/f
+corner 8.2 kHz) split into a part averaged within a bit (2.19 mV) and a
+part of 0.62 mV that changes only between bits, 7.5 % of 1000 searches end
+above 1.5 mV against 1 % (sarbench, make sarbench). The 1/f part between one
+bit and one search is not averaged by more samples, and half the widest step
+(1.26 mV at tt) leaves only 0.24 mV for it. The row trim_decision stands in
+signoff/pending.

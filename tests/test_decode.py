@@ -1,11 +1,10 @@
 # ==============================================================================
 # test_decode.py : known answers of the chain's bit-centre measurement
 # ==============================================================================
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from spicerun import figures_of
 
 ROOT = Path(__file__).resolve().parents[1]
 SENT = [0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0]
@@ -32,8 +31,6 @@ def levels_to_pwl(levels, before, edge=20e-9):
 
 def run_deck(tmp_path, data_bits, margins_mv, done_rises=True, cal_step_mv=0.2,
              idd_ua=4.0):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is missing")
     data = levels_to_pwl([VDD * bit for bit in data_bits], 0.0)
     bb_levels = [VTHR + margin * 1e-3 for margin in margins_mv]
     base = VTHR - 22e-3
@@ -63,17 +60,9 @@ Vp_start p_start 0 {T_START}
 .include {ROOT / 'benches' / 'decode.inc'}
 .end
 """
-    path = tmp_path / "decode_known.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip() in ("bit_errors", "idd_ua", "cal_step_mv", "lowest_one_mv",
-                                    "highest_zero_mv", "droop_mv"):
-            figures[name.strip()] = float(value)
-    return figures, result.stdout
+    return figures_of(deck, tmp_path / "decode_known.sp",
+                      ("bit_errors", "idd_ua", "cal_step_mv", "lowest_one_mv", "highest_zero_mv",
+                       "droop_mv"))
 
 
 MARGINS = [-22, -20, 40, -10, 50, 45, -15, -18, 35, 42, -21, -22]

@@ -75,3 +75,9 @@ def test_rule_catches_a_missing_area(tmp_path):
                    "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 pd=2.58 ps=2.58\n")
     line = instances(bad)[0]
     assert not re.search(r"\bad=\S+", line)
+
+
+def test_generated_dac_matches_its_generator():
+    result = __import__("subprocess").run(
+        ["python3", str(ROOT / "cells" / "trim_dac.py")], capture_output=True, text=True, check=True)
+    assert result.stdout == (ROOT / "cells" / "trim_dac.spice").read_text()

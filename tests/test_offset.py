@@ -1,11 +1,10 @@
 # ==============================================================================
 # test_offset.py : known answers of the trim bench's offset measurement
 # ==============================================================================
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from spicerun import figures_of
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -29,8 +28,6 @@ def crossings(t0, ramp, low, high, level):
 
 
 def run_deck(tmp_path, offset_before, offset_after, code=19, done_rises=True):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is missing")
     base_b, base_a = VREF + 0.0005, VREF - 0.0003
     bb = [(0.0, base_b), (T_B0, base_b)]
     bb += triangle(T_B0, T_BRAMP, base_b, base_b + 0.080)
@@ -73,16 +70,9 @@ Vp_aramp p_aramp 0 {T_ARAMP}
 .include {ROOT / 'benches' / 'offset.inc'}
 .end
 """
-    path = tmp_path / "offset_known.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip() in ("offset_before_mv", "offset_after_mv", "offset_before_signed_mv",
-                                    "offset_after_signed_mv", "final_code"):
-            figures[name.strip()] = float(value)
+    figures, _ = figures_of(deck, tmp_path / "offset_known.sp",
+                            ("offset_before_mv", "offset_after_mv", "offset_before_signed_mv",
+                             "offset_after_signed_mv", "final_code"))
     return figures
 
 
