@@ -15,6 +15,11 @@ Rp_tp     p_tp     0 1meg
 Rp_start  p_start  0 1meg
 .tran 500n {t_stop}
 
+* At the default reltol of 1e-3 each time step may leave an error of up to
+* 0.25 mV on vgb and the other nodes held by pseudo-resistors, and during a
+* burst these errors add up to a false baseline rise of several mV at ss_cold.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------ stimulus
 * host controls, 20 ns edges
 Vrst  rst_src   0 pwl(0 0 20u 0 20.02u {vdd})

@@ -31,6 +31,10 @@ Rp_a0     p_a0     0 1meg
 Rp_aramp  p_aramp  0 1meg
 .tran 500n {t_stop}
 
+* A tighter reltol keeps the nodes held by pseudo-resistors from drifting
+* through accumulated solver error during the carrier ramps.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------ stimulus
 Vrst  rst_src   0 pwl(0 0 {t_sel+10u} 0 {t_sel+10.02u} {vdd})
 Vst   start_src 0 pwl(0 0 {t_start} 0 {t_start+20n} {vdd} {t_start+40u} {vdd} {t_start+40.02u} 0)

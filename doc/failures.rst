@@ -75,8 +75,26 @@ the design review). A scratch deck with R_g returned to vss instead of vgb
 cut the rise to 3.2 mV and put the highest zero 19 mV below vthr at tt, but
 cal_step_mv rose to 2.56 mV: the bias cell's tap switching still moves vref
 by about 80 uV at each cal edge, and without vgb following vref that reaches
-bb_out multiplied by 41. The row decode_30mv stands in signoff/pending for
-ss_cold.
+bb_out multiplied by 41. The row decode_30mv stood in signoff/pending for
+ss_cold until the cause was found (1.8).
+
+1.8 Baseline rise at reltol 1e-3
+--------------------------------
+The baseline rise of 1.7 was an error of the solver and not of the circuit.
+At the default reltol of 1e-3 ngspice accepts a time step once the node
+voltages change by less than 0.1 % between iterations, about 0.25 mV on vgb,
+and on nodes held only by pseudo-resistors nothing pulls such errors back.
+During a burst they add up. A scratch deck of the front end at ss_cold, with
+three carrier groups and no search, gave a vgb - vref drift of -161 uV and a
+baseline rise of 5.6 mV at reltol 1e-3, and +4 uV and -0.2 mV at reltol 1e-4.
+At reltol 1e-3 the same deck gave anything from +1.5 to -25 uV after one burst
+for fixed steps from 12 ns down to 0.5 ns, and the three-group drift went
+from -161 to +4 uV when three zero-volt sources were added in series at the
+detector gate, which marks it as solver noise. The chain, chainon and trim decks now set reltol = 1e-4, and the chain
+at ss_cold decodes with no bit error, its highest zero 17.1 mV below vthr and
+its baseline within 0.2 mV over the pattern (scratch copy of the ss_cold chain
+run with that option). The vgb figures of 1.5 and 1.7 were taken at reltol
+1e-3, include this error and were not run again.
 
 2 Baseband stage and OTA
 ========================
@@ -136,8 +154,25 @@ still missed and stands in signoff/pending.
 bb_out at gmin 1e-15 and 1e-16 differs by 0.13 to 0.16 mV at ss_cold
 (opgmin) against 0.1 mV. A change of 1 nV on vdd moves bb_out by 0.05 mV at
 that operating point, and tighter tolerances make the operating point fail,
-so the figure is set by where the solver stops. It stands in
-signoff/pending.
+so the figure is set by where the solver stops. Near zero bias the
+pseudo-resistor carries about 1e-22 A at ss_cold, and four operating points
+at gmin from 1e-15 down to 1e-18 gave bb_out - inm of -0.023, +0.018, +0.020
+and -0.041 mV with no trend (scratch deck). With reltol 1e-4 or tighter in
+the opgmin deck the operating point at ss_cold gives up Newton and gmin
+stepping and falls back to a transient operating point, which at 1e-5 lands
+600 mV away from vref, so the tolerance cannot be tightened there either. It
+stands in signoff/pending.
+
+2.8 Larger input pair against the second pole
+---------------------------------------------
+To cut the pair's flicker noise, which sets both the noise row and the
+correlated part of the trim decision noise, the pair was scaled at constant
+W/L. At W=4.2 L=4.2 (twice the area) the second pole fell to 1.81 GBW at
+ff_hot and at W=6 L=6 to 1.14 GBW (otaol, ff_hot), against 2.2. The pair
+stays at W=3 L=3. The noise budget of 2.0 mV was set for a closed-loop gain of
+30, and at the gain of 40 that the detector step forced (1.3) the same
+input-referred noise gives 2.62 mV at the comparator input, or 1.97 mV scaled
+to a gain of 30.
 
 3 Comparator, trim DAC and bias
 ===============================
