@@ -5,7 +5,7 @@ Design review
 The plan was reviewed against the specification before design work began,
 and a second review of the plan followed. Each row below is a case that held,
 with its severity, the fix that is now in the design and the test or run
-that covers it. Results are schematic simulations from the run named in
+that covers it. Results are schematic simulations from the runs named in
 section 3; a result marked pending stands in signoff/pending with its
 figure.
 
@@ -67,7 +67,7 @@ The table lists the ten cases of the first review.
        and core through a resistive inverting stage, both ways.
      - trim, 20 seeds (rows offset_trimmed and offset_untrimmed); known
        answers of the measurement with both signs in tests/test_offset.py.
-       Result: 20 of 20 samples complete, offset after trim 1.14 mV at most, before trim 0.81 to 18.3 mV; the known-answer tests pass.
+       Result: 20 of 20 samples complete, offset after trim 1.09 mV at most (met), before trim 0.59 to 18.0 mV; the known-answer tests pass.
    * - R6
      - Binary DAC cells switch 31 units at the mid-scale carry, so a
        20-seed run passes or fails by luck.
@@ -97,7 +97,7 @@ The table lists the ten cases of the first review.
      - moderate
      - Symmetric series pair of pfets, at most 10 pA at 200 mV.
      - pseudor at every corner (row pseudo_resistor), chain droop_mv.
-       Result: 9.3 pA at ff_hot at most (met); droop over the pattern -8.6 mV at tt and -15.9 mV at ss_cold, because the baseline rises after each burst (see doc/failures.rst, 1.5).
+       Result: 9.3 pA at ff_hot at most (met). The first one sits 5.3, 7.7 and 3.7 mV below the last one at tt, ss_cold and ff_hot, because a lone one is still settling at its centre, and the baseline at ss_cold is 0.12 mV lower after the pattern than before it. The rise reported earlier was solver error (doc/failures.rst, 1.8).
    * - R10
      - The current table left out vgb, the vref source, crossover current
        and the logic.
@@ -128,7 +128,7 @@ Three further cases were found by reading the plan.
        and the zero after a one budgeted with noise and comparator delay in
        design/sizing.py.
      - chain prints highest_zero_mv at every corner (row zero_after_one);
-       sizing prints zero_margin_mv. Result: highest zero 13.0 mV below vthr at tt and 12.0 mV below at ff_hot; at ss_cold 7.3 mV below, where one zero after a one read as 1 (decode_30mv pending there). The budget gives a 2.2 sigma margin for a zero after a one with 2.59 mV of noise.
+       sizing prints zero_margin_mv. Result: highest zero 17.6, 17.7 and 15.4 mV below vthr at tt, ss_cold and ff_hot, and no bit error at any corner. The budget gives a 2.2 sigma margin for a zero after a one with 2.59 mV of noise.
    * - S2
      - A carrier present while the baseline settles drives the search to
        its end code once cal shorts rf_in.
@@ -149,11 +149,15 @@ Three further cases were found by reading the plan.
 3 Runs
 ======
 
-The results above come from one run of ``signoff run signoff/wurx.toml``
-on commit f3bbd56 on 2026-12-25, schematic netlists with junction areas and
-estimated wire loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap
-high) and ff_hot (1.98 V, 70 C, res and cap low). The SAMPLES = 15 figure of
-S3 comes from a scratch build of sarbench that is not part of the project.
-The crossings of the specification (ss at 70 C, ff at 1.62 V, sf and fs) were
-run only for single blocks in scratch decks while designing, not for the
-chain.
+The results of R2, R5, R9 and S1 and of S2's chainon come from ``signoff
+sim`` runs of chain at tt, ss_cold and ff_hot, of chainon at tt and of trim
+at tt on commit dde0942 on 2026-12-25, after those decks moved to reltol
+1e-4. The other results come from one run of ``signoff run
+signoff/wurx.toml`` on commit f3bbd56 on 2026-12-25, and the circuits and
+decks behind them have not changed since. Both are schematic netlists with
+junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low).
+The SAMPLES = 15 figure of S3 comes from a scratch build of sarbench that is
+not part of the project. The crossings of the specification (ss at 70 C, ff
+at 1.62 V, sf and fs) were run only for single blocks in scratch decks while
+designing, not for the chain.

@@ -85,16 +85,18 @@ At the default reltol of 1e-3 ngspice accepts a time step once the node
 voltages change by less than 0.1 % between iterations, about 0.25 mV on vgb,
 and on nodes held only by pseudo-resistors nothing pulls such errors back.
 During a burst they add up. A scratch deck of the front end at ss_cold, with
-three carrier groups and no search, gave a vgb - vref drift of -161 uV and a
-baseline rise of 5.6 mV at reltol 1e-3, and +4 uV and -0.2 mV at reltol 1e-4.
-At reltol 1e-3 the same deck gave anything from +1.5 to -25 uV after one burst
-for fixed steps from 12 ns down to 0.5 ns, and the three-group drift went
-from -161 to +4 uV when three zero-volt sources were added in series at the
-detector gate, which marks it as solver noise. The chain, chainon and trim decks now set reltol = 1e-4, and the chain
-at ss_cold decodes with no bit error, its highest zero 17.1 mV below vthr and
-its baseline within 0.2 mV over the pattern (scratch copy of the ss_cold chain
-run with that option). The vgb figures of 1.5 and 1.7 were taken at reltol
-1e-3, include this error and were not run again.
+three carrier groups and no search, run with the start-up settings of
+signoff, gave a vgb - vref drift of -159 uV and a baseline rise of 5.5 mV at
+reltol 1e-3, and +4 uV and -0.2 mV at reltol 1e-4. Without ngspice's hsa
+setting and at reltol 1e-3, the same deck gave anything from +1.5 to -25 uV
+after one burst for fixed steps from 12 ns down to 0.5 ns, and its
+three-group drift went from -161 to +4 uV when three zero-volt sources were
+added in series at the detector gate, which marks it as solver noise. The
+chain, chainon and trim decks now set reltol = 1e-4. The chain at ss_cold
+then decodes with no bit error, its highest zero 17.7 mV below vthr and its
+baseline 0.12 mV lower after the pattern than before it (signoff sim, chain
+at ss_cold, commit dde0942). The vgb figures of 1.5 and 1.7 were taken at
+reltol 1e-3, include this error and were not run again.
 
 2 Baseband stage and OTA
 ========================
@@ -157,7 +159,8 @@ that operating point, and tighter tolerances make the operating point fail,
 so the figure is set by where the solver stops. Near zero bias the
 pseudo-resistor carries about 1e-22 A at ss_cold, and four operating points
 at gmin from 1e-15 down to 1e-18 gave bb_out - inm of -0.023, +0.018, +0.020
-and -0.041 mV with no trend (scratch deck). With reltol 1e-4 or tighter in
+and -0.041 mV with no trend (scratch deck without ngspice's hsa
+setting). With reltol 1e-4 or tighter in
 the opgmin deck the operating point at ss_cold gives up Newton and gmin
 stepping and falls back to a transient operating point, which at 1e-5 lands
 600 mV away from vref, so the tolerance cannot be tightened there either. It

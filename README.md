@@ -33,22 +33,25 @@ in SystemVerilog sets the trim code with rf_in shorted.
 ## 2 Results
 
 Every figure below is a schematic simulation (transistors with junction
-areas and estimated wire loads, no extracted layout) from one run of
-`signoff run signoff/wurx.toml` on commit f3bbd56, 2026-12-25, which is the
-run that section 3 of doc/design_review.rst names. Nothing here is from the
-model or from an extracted layout yet. The worst value over the corners
+areas and estimated wire loads, no extracted layout). The decode, supply,
+cal-step and offset rows come from `signoff sim` runs of chain at tt,
+ss_cold and ff_hot and of trim at tt on commit dde0942, 2026-12-25, and the
+other rows from one run of `signoff run signoff/wurx.toml` on commit
+f3bbd56, 2026-12-25, whose circuits and decks have not changed since.
+Section 3 of doc/design_review.rst names the same runs. Nothing here is from
+the model or from an extracted layout yet. The worst value over the corners
 asked for is given.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Bit errors, 30 mV peak | 0 | 0 at tt and ff_hot, 1 at ss_cold | tt, ss_cold, ff_hot | met at tt, pending at ss_cold |
+| Bit errors, 30 mV peak | 0 | 0 | tt, ss_cold, ff_hot | met |
 | Bit errors, 15 mV peak | 0 | 0 | tt | met |
-| Supply current while receiving | 10 uA | 5.45 uA | tt | met |
-| Supply current, stretch | 5 uA | 5.45 uA | tt | missed (stretch) |
+| Supply current while receiving | 10 uA | 5.46 uA | tt | met |
+| Supply current, stretch | 5 uA | 5.46 uA | tt | missed (stretch) |
 | Bit errors, 5 mV peak, stretch | 0 | 5 | tt | missed (stretch) |
 | Loop phase margin | 55 deg min | 111.9 deg | all three | met |
-| Offset after trim, 20 mismatch samples | 1.5 mV | 1.14 mV | tt | met |
-| Offset before trim, 20 samples | reported | 0.81 to 18.3 mV | tt | reported |
+| Offset after trim, 20 mismatch samples | 1.5 mV | 1.09 mV | tt | met |
+| Offset before trim, 20 samples | reported | 0.59 to 18.0 mV | tt | reported |
 | Trim range down and up | 24 mV min | 32.3 and 30.4 mV | all three | met |
 | Detector step against the law | 10 % | 6.3 % | all three | met |
 | cal step on bb_out | 0.5 mV | 0.31 mV | all three | met |
