@@ -7,6 +7,11 @@ import subprocess
 import pytest
 
 
+def pwl(points):
+    """Time-value pairs as the body of an ngspice pwl source."""
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
 def figures_of(deck, path, names):
     """Write deck to path, run ngspice on it, return the named figures."""
     if shutil.which("ngspice") is None:

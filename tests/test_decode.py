@@ -4,7 +4,7 @@
 from pathlib import Path
 
 import pytest
-from spicerun import figures_of
+from spicerun import figures_of, pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 SENT = [0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0]
@@ -13,10 +13,6 @@ VTHR = 0.782
 T_START = 30e-6
 T_DONE = 100e-6
 TP = 200e-6
-
-
-def pwl(points):
-    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
 
 
 def levels_to_pwl(levels, before, edge=20e-9):

@@ -4,7 +4,7 @@
 from pathlib import Path
 
 import pytest
-from spicerun import figures_of
+from spicerun import figures_of, pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -47,7 +47,6 @@ def run_deck(tmp_path, offset_before, offset_after, code=19, done_rises=True):
         f"Vtrim{4 - k} trim{4 - k} 0 pwl(0 0 {T_DONE - 50e-6} 0 {T_DONE - 50e-6 + 20e-9} {VDD * bit})"
         for k, bit in enumerate(bits))
     done = f"pwl(0 0 {T_DONE} 0 {T_DONE + 20e-9} {VDD})" if done_rises else "0"
-    text = lambda points: " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
     deck = f"""* known-answer case of offset.inc
 .subckt fake_rx bb_src
 Rb bb_src bb_out 1
@@ -55,9 +54,9 @@ Cb bb_out 0 1f
 Vref vref 0 {VREF}
 Vthr vthr vref {TAP}
 .ends fake_rx
-Vbb bb_src 0 pwl({text(bb)})
+Vbb bb_src 0 pwl({pwl(bb)})
 Xrx bb_src fake_rx
-Vdata data 0 pwl({text(data)})
+Vdata data 0 pwl({pwl(data)})
 Vdone done 0 {done}
 {trim_sources}
 Vdd vdd 0 {VDD}
