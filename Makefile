@@ -8,18 +8,22 @@ RTL_OUT := $(BUILD)/rtl
 CONFIGS := $(wildcard signoff/*.toml)
 CHAIN   := $(BUILD)/signoff/wurx.sim.chain/spec/chain/tt_rf_peak_0.03
 
-# Cal-state noise at the comparator input, uV rms, split from the .noise
-# estimate of bbnoise at tt (2.59 mV, white 1.81 mV, 1/f corner 8.2 kHz):
-# 1/f power above 400 Hz is averaged within a bit like white noise and is
-# added to it; 1/f power from 77 Hz (one search) to 400 Hz changes between
-# bits and is modelled as a first-order process of 1 ms. The step is the
-# widest of trimrange at tt.
-SAR_SIGMA_UV   ?= 2190
-SAR_FLICKER_UV ?= 620
-SAR_TAU_CLK    ?= 100
+# Noise at the comparator input during the search, uV rms, with the baseband
+# as a follower (cal high, Cf shorted). It is split from the .noise estimate
+# of bbnoise at tt (0.127 mV, white 0.107 mV, 1/f corner 7.6 kHz) as in
+# design/sizing.py, for 19 samples a bit: a bit takes 21 clocks (4.76 kHz)
+# and a search 105 (0.95 kHz). The white part and the 1/f power above the bit
+# rate are averaged within a bit and make up SAR_SIGMA_UV. The 1/f power from
+# the search rate to the bit rate changes between bits and is modelled as a
+# first-order process whose corner sits at the geometric mean of the two
+# rates (75 us). The step is the widest of trimrange at tt. `make sizing`
+# prints the same figures as sarbench_*.
+SAR_SIGMA_UV   ?= 115
+SAR_FLICKER_UV ?= 27
+SAR_TAU_CLK    ?= 7
 SAR_LSB_UV     ?= 2520
 
-.PHONY: all rtl chain sizing sarbench sarreset logic pytest signoff pending test clean
+.PHONY: all rtl chain sizing sarbench sarreset logic pytest signoff schematic pending test clean
 .DELETE_ON_ERROR:
 
 all: chain
@@ -62,11 +66,26 @@ chain: rtl
 sizing:
 	$(PYTHON) design/sizing.py
 
+# ------------------------------------------------------------------ layout
+GDS := $(BUILD)/gds/core.gds
+
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/core.py $(GDS)
+
+$(GDS): layout/core.py
+	$(PYTHON) layout/core.py $@
+
+layout-plot: $(GDS)
+	@mkdir -p doc/plots
+	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/core_layout.png 420
+
 # ------------------------------------------------------------------ tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl $(GDS)
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -77,7 +96,77 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest logic signoff pending
+# The chain rows are also shown on the schematic of the drawn core.
+schematic: rtl
+	signoff sim signoff/wurx.toml chain --schematic -j 3 --out $(BUILD)/schematic
+
+# The schematic chain runs beside the configured runs, which take the
+# other cores.
+test: pytest logic
+	$(MAKE) --no-print-directory -j 2 signoff schematic
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------ crossings and mismatch
+# Records outside CI. Every run gets its own folder, and xargs keeps two
+# simulations going at most, each signoff sim on one core.
+CROSS_CONFIG     := design/crossings.toml
+CROSS_OUT        := $(BUILD)/crossings
+CROSS_BENCHES    := biascur detlaw pseudor opgmin otaol cmptrip trimrange loop loopsettle
+CROSS_CORNERS    := ss_hot_lv ff_hot_lv ff_cold_hv sf_tt fs_tt ss_passlow ff_passhigh
+MISMATCH_OUT     := $(BUILD)/mismatch
+MISMATCH_SAMPLES ?= 100
+MISMATCH_SEED    ?= 0
+MISMATCH_JOBS    ?= 2
+
+.PHONY: crossings mismatch
+
+# A failed or missed run is written into the table, so the runs never stop make.
+crossings:
+	@rm -rf $(CROSS_OUT) && mkdir -p $(CROSS_OUT)
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	    echo "$$bench $$corner"; \
+	done; done | xargs -P 2 -L 1 sh -c \
+	    'echo "signoff sim $(CROSS_CONFIG) $$0 --corner $$1"; \
+	     signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+	         $$([ $$0 = otaol ] && echo --schematic) \
+	         --out $(CROSS_OUT)/$$0.$$1 > $(CROSS_OUT)/$$0.$$1.log 2>&1; true'
+	$(PYTHON) scripts/crossings_table.py --config $(CROSS_CONFIG) --runs $(CROSS_OUT) \
+	    --benches "$(CROSS_BENCHES)" --corners "$(CROSS_CORNERS)" \
+	    --command "make crossings" --out doc/results/crossings.rst
+
+mismatch: rtl $(GDS)
+	@rm -rf $(MISMATCH_OUT) && mkdir -p $(MISMATCH_OUT)
+	signoff sim signoff/wurx.toml trim --corner tt --samples $(MISMATCH_SAMPLES) \
+	    --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)/trim 2>&1 | tee $(MISMATCH_OUT)/trim.log
+	signoff sim signoff/wurx.toml trimrange --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+	    --out $(MISMATCH_OUT)/trimrange 2>&1 | tee $(MISMATCH_OUT)/trimrange.log
+	$(PYTHON) scripts/mismatch_table.py --config signoff/wurx.toml --runs $(MISMATCH_OUT) \
+	    --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) \
+	    --command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES) MISMATCH_SEED=$(MISMATCH_SEED)" \
+	    --out doc/results/mismatch.rst
+
+# ------------------------------------------------------------------ input range
+# The chain at each carrier peak and corner on the extracted core, a record
+# outside CI. Two runs go at a time, each signoff sim on one core in a folder
+# of its own.
+RANGE_OUT        := $(BUILD)/range
+RANGE_AMPLITUDES := 0.03 0.06 0.1 0.15 0.2 0.3 0.5
+RANGE_CORNERS    := tt ss_cold ff_hot
+
+.PHONY: range
+
+# A failed run is written into the table, so the runs never stop make.
+range: rtl $(GDS)
+	@rm -rf $(RANGE_OUT) && mkdir -p $(RANGE_OUT)
+	@for amplitude in $(RANGE_AMPLITUDES); do for corner in $(RANGE_CORNERS); do \
+	    echo "$$corner $$amplitude"; \
+	done; done | xargs -P 2 -L 1 sh -c \
+	    'echo "signoff sim signoff/wurx.toml chain --corner $$0 --at rf_peak=$$1"; \
+	     signoff sim signoff/wurx.toml chain --corner $$0 --at rf_peak=$$1 -j 1 \
+	         --out $(RANGE_OUT)/$$0.$$1 > $(RANGE_OUT)/$$0.$$1.log 2>&1; true'
+	$(PYTHON) scripts/range_table.py --config signoff/wurx.toml --runs $(RANGE_OUT) \
+	    --amplitudes "$(RANGE_AMPLITUDES)" --corners "$(RANGE_CORNERS)" \
+	    --command "make range" --out doc/results/range.rst

@@ -10,8 +10,9 @@ Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
 
 * ------------------------------------------------------------------ controls
-* thr = 2, hysteresis on, trim 16, each through 1 kOhm. cal is driven from
-* either rail through a pair of resistors, one of which is opened.
+* thr = 2, hysteresis on, trim 16, each through 1 kOhm. cal and the Cf
+* settle pins are driven from either rail through a pair of resistors, one
+* of which is opened.
 Vhigh  high_src 0 {vdd}
 Vlow   low_src  0 0
 Rthr1  high_src thr1    1k
@@ -23,6 +24,9 @@ Rt2    low_src  trim2   1k
 Rt1    low_src  trim1   1k
 Rt0    low_src  trim0   1k
 Rcal0  low_src  cal     1k
+Rsettle0 low_src settle 1k
+Rsettle1 high_src settle 1e15
+Rsettleb low_src settle_b 1k
 Rcal1  high_src cal     1e15
 
 * carrier input, the reference of the input-referred figure
@@ -31,11 +35,15 @@ Rrf   rf_src rf_in 1k
 
 * ------------------------------------------------------------------ front end
 * The leaves are wired as in rx_analog, so that vref is reachable.
-Xbias vdd 0 ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac bias
-Xdet  vdd 0 rf_in cal vgb ib_det det_out detector
-Xbb   vdd 0 det_out inm bb_out baseband
-Xcore vdd 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+Xbias vdd 0 ibias thr1 thr0 cal settle_b settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xdet  vdd 0 rf_in cal vgb ib_det bsw bsw_b det_out detector
+Xbb   vdd 0 det_out inm bb_out cfsw cfsw_b baseband
+Xcore vdd 0 vref inm bb_out vthr_in trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +     ib_ota ib_cmp ib_dac core
+
+* The comparator's threshold input is fed through Vcmp, the reference of
+* the cal-state figure, which then holds the comparator's own noise too.
+Vcmp  vthr_in vthr dc 0 ac 1
 
 * wire estimates, as in rx_analog
 Cw_vref   vref    0 10f
@@ -64,16 +72,6 @@ noise v(bb_out,vthr) vrf dec 20 10 300k 1
 let total = onoise_total
 set rx_total = "$&total"
 
-* OTA share from the pair, the load mirror and the driver. Its mirror units
-* add about 0.1 mV in quadrature at tt.
-let ota_sq = onoise_total.m.xcore.xota.xinp.msky130_fd_pr__nfet_01v8^2
-let ota_sq = ota_sq + onoise_total.m.xcore.xota.xinm.msky130_fd_pr__nfet_01v8^2
-let ota_sq = ota_sq + onoise_total.m.xcore.xota.xld.msky130_fd_pr__pfet_01v8^2
-let ota_sq = ota_sq + onoise_total.m.xcore.xota.xlo.msky130_fd_pr__pfet_01v8^2
-let ota_sq = ota_sq + onoise_total.m.xcore.xota.xdrv.msky130_fd_pr__pfet_01v8^2
-let ota_share = sqrt(ota_sq)*1e3
-set ota_share_mv = "$&ota_share"
-
 * ------------------------------------------------------------------ receive, vref quiet
 alter cquiet capacitance = 1
 noise v(bb_out,vthr) vrf dec 20 10 300k
@@ -82,20 +80,24 @@ set rx_quiet = "$&total"
 alter cquiet capacitance = 1e-18
 
 * ------------------------------------------------------------------ cal state
+* As during the search: cal high, Cf shorted and the settle compensation in,
+* the bias switches already open.
 alter rcal0 resistance = 1e15
 alter rcal1 resistance = 1k
+alter rsettle0 resistance = 1e15
+alter rsettle1 resistance = 1k
 op
 let baseline = abs(v(bb_out) - v(vref))*1e3
 echo "baseline_cal_mv = $&baseline"
-noise v(bb_out,vthr) vrf dec 20 10 300k
-let total = onoise_total
+noise v(xcore.pre_p,xcore.pre_n) vcmp dec 20 10 300k
+let total = inoise_total
 set cal_total = "$&total"
 
 * Flicker and white parts of the cal spectrum, from S(f) = a/f + b fitted
 * at 100 Hz and 10 kHz, well inside the closed-loop band.
 setplot previous
-let s_low  = onoise_spectrum[20]^2
-let s_high = onoise_spectrum[60]^2
+let s_low  = inoise_spectrum[20]^2
+let s_high = inoise_spectrum[60]^2
 let f_low  = frequency[20]
 let f_high = frequency[60]
 let flicker_a = (s_low - s_high)/(1/f_low - 1/f_high)
@@ -109,7 +111,6 @@ let vref_share_mv = sqrt($rx_total^2 - $rx_quiet^2)*1e3
 let noise_cal_mv  = $cal_total*1e3
 echo "noise_mv = $&noise_mv"
 echo "vref_share_mv = $&vref_share_mv"
-echo "ota_share_mv = $ota_share_mv"
 echo "noise_cal_mv = $&noise_cal_mv"
 echo "noise_cal_white_mv = $&noise_cal_white_mv"
 echo "flicker_corner_hz = $&flicker_corner_hz"

@@ -18,10 +18,10 @@ Vm_ref    ibias    ib_host 0
 * ------------------------------------------------------------------------------
 * Leaves with the nets of rx_analog, ammeters on the bias lines
 * ------------------------------------------------------------------------------
-Xbias   vdd_bias 0 ibias thr1 thr0 cal vref vthr vgb ib_det_b ib_ota_b ib_cmp_b ib_dac_b bias
-Xdet    vdd_det  0 rf_in cal vgb ib_det det_out detector
-Xbb     vdd_bb   0 det_out inm bb_out baseband
-Xcore   vdd_core 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+Xbias   vdd_bias 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det_b ib_ota_b ib_cmp_b ib_dac_b bsw bsw_b cfsw cfsw_b bias
+Xdet    vdd_det  0 rf_in cal vgb ib_det bsw bsw_b det_out detector
+Xbb     vdd_bb   0 det_out inm bb_out cfsw cfsw_b baseband
+Xcore   vdd_core 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +       ib_ota ib_cmp ib_dac core
 
 Vm_det  ib_det_b ib_det 0
@@ -54,6 +54,7 @@ Rrf     rf_s    rf_in 1k
 * cal 0, thr 2, trim 16, hysteresis on
 Vcal    cal_s   0 0
 Rcal    cal_s   cal   1k
+Rsettle cal_s   settle 1k
 Vhyst   hyst_s  0 {vdd}
 Rhyst   hyst_s  hyst_en 1k
 Vthr1   thr1_s  0 {vdd}

@@ -1,14 +1,23 @@
 * chain : trim search then the wake pattern through the front end
 * ==============================================================================
-* chain.sp : trim search, then the wake pattern, decoded at bit centres
+* chain.sp : trim search, wake pattern and trip ramp, from a supply step
 * ==============================================================================
+* The supply steps up in 1 us with no operating point, because the extracted
+* core's operating point of the settle state does not converge at ss_cold.
+* rst_n is held for 500 us while the bias settles through its switches.
+.param t_ramp  = 1u
+.param v_start = 0
+.param t_rst   = 500u
+.param t_start = 510u
+.param t_again = 1
 .include cells/rx_analog.spice
 .include benches/host.inc
 .include benches/chain.inc
+.include benches/front.inc
 .include benches/decode.inc
+.tran 500n {t_stop} uic
 
-* carrier: two idle bits, 1011 0011, two idle bits
-Venv env 0 pwl(0 0 {tp+20u} 0 {tp+20.02u} 1 {tp+30u} 1 {tp+30.02u} 0
-+ {tp+40u} 0 {tp+40.02u} 1 {tp+60u} 1 {tp+60.02u} 0
-+ {tp+80u} 0 {tp+80.02u} 1 {tp+100u} 1 {tp+100.02u} 0)
+* carrier: the pattern and trip ramp alone
+Vpre env pat 0
+.include benches/pattern.inc
 .end

@@ -12,7 +12,7 @@ Vdd     vdd   0   {vdd}
 Vddc    vddc  0   {vdd}
 Iref    ibias 0   100n
 
-Xbias   vdd 0 ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac bias
+Xbias   vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
 
 * receiving diodes of the detector and the OTA, which stay out of this bench
 Xdetd   ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,7 +24,7 @@ Xotad   ib_ota ib_ota 0   0   sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 * The comparator and DAC are reached through the core. Its OTA gets no bias
 * (ib_ota tied to ground), so its output goes high-impedance, the bench
 * drives bb_out, and the core supply carries only the comparator and DAC.
-Xcore   vddc 0 vref vref bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+Xcore   vddc 0 vref vref bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +       0 ib_cmp ib_dac core
 
 * wire estimates
@@ -55,6 +55,7 @@ Vhyst   hyst_en_s 0 {hyst*vdd}
 Rhyst   hyst_en_s hyst_en 1k
 Vcal    cal_s   0 0
 Rcal    cal_s   cal   1k
+Rsettle cal_s   settle 1k
 Vthr1   thr1_s  0 0
 Rthr1   thr1_s  thr1  1k
 Vthr0   thr0_s  0 0

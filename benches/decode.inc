@@ -1,24 +1,55 @@
 * ==============================================================================
-* decode.inc : bit-centre decoding, margins and supply of a chain run
+* decode.inc : decoding, noise margins, release and supply of a chain run
 * ==============================================================================
-* Needs v(data), v(done), v(vdd), i(vdd), the nodes bb_out and vthr of the
-* instance xrx, and the pattern start and search start on p_tp and p_start.
+* Needs v(data), v(done), v(vdd), i(vdd), sar_settle_cf, the nodes of the
+* instance xrx, the pattern and last search starts on p_tp and p_start, the
+* count of that search on p_rise, the threshold code on p_thr, hysteresis
+* on p_hyst, the pattern
+* from tp and the carrier ramp of pattern.inc.
 .control
-save v(data) v(xrx.bb_out) v(xrx.vthr) v(done) v(p_tp) v(p_start) v(vdd) i(vdd)
+* ------------------------------------------------------------------ transient
+save v(data) v(xrx.bb_out) v(xrx.vthr) v(xrx.vref) v(done) v(p_tp) v(p_start) v(p_thr) v(p_rise) v(p_hyst)
++ v(vdd) i(vdd) v(sar_settle_cf) v(xrx.vgb) v(xrx.xbias.vgb_raw) v(xrx.ib_det)
++ v(xrx.xdet.mirror_gate)
 run
-let half = v(vdd)[0]/2
+
+let last = length(v(vdd)) - 1
+let half = v(vdd)[last]/2
 let tp = v(p_tp)[0]
 let t_start = v(p_start)[0]
+let done_rise = v(p_rise)[0]
+let thr_code_used = v(p_thr)[0]
+let hysteresis_on = v(p_hyst)[0] gt 0.5
+let span = v(xrx.bb_out) - v(xrx.vthr)
+let baseline = v(xrx.bb_out) - v(xrx.vref)
 
-* ------------------------------------------------------------------ search
-meas tran t_done when v(done)=$&half rise=1
-let ready = t_done lt (tp - 20u)
+* ------------------------------------------------------------------ search and release
+let t_done = -1
+meas tran t_done when v(done)=$&half rise=$&done_rise
+let ready = (t_done gt 0) and (t_done lt (tp - 20u))
 if ready
+  let t_rel = -1
+  meas tran t_rel when v(sar_settle_cf)=$&half fall=$&done_rise
   let t_before = t_start - 1u
+  let t_pre    = t_rel - 1u
   let t_after  = t_done + 10u
-  meas tran bb_before find v(xrx.bb_out) at=$&t_before
-  meas tran bb_after  find v(xrx.bb_out) at=$&t_after
+  meas tran bb_before find baseline at=$&t_before
+  meas tran bb_pre    find baseline at=$&t_pre
+  meas tran bb_after  find baseline at=$&t_after
   let cal_step = abs(bb_after - bb_before)*1000
+  let release_step_signed_mv = (bb_after - bb_pre)*1000
+  let release_step_mv = abs(release_step_signed_mv)
+
+* Held nodes at the Cf release against their drive, referred to bb_out by
+* the small-signal gains of 37 (vgb) and 13 (mirror gate).
+  let vgb_offset = v(xrx.vgb) - v(xrx.xbias.vgb_raw)
+  let mirror_offset = v(xrx.xdet.mirror_gate) - v(xrx.ib_det)
+  meas tran vgb_pre    find vgb_offset    at=$&t_pre
+  meas tran mirror_pre find mirror_offset at=$&t_pre
+  let vgb_residual_signed_mv = vgb_pre*37e3
+  let mirror_residual_signed_mv = mirror_pre*13e3
+  let vgb_residual_mv = abs(vgb_residual_signed_mv)
+  let mirror_residual_mv = abs(mirror_residual_signed_mv)
 
 * ------------------------------------------------------------------ bit centres
   let expected = 0*vector(12)
@@ -36,15 +67,14 @@ if ready
   let k = 0
   while k lt 12
     let t_centre = tp + (k + 0.5)*10u
-    meas tran level find v(data) at=$&t_centre
-    meas tran input find v(xrx.bb_out) at=$&t_centre
-    meas tran thr   find v(xrx.vthr)   at=$&t_centre
+    meas tran level  find v(data) at=$&t_centre
+    meas tran margin find span    at=$&t_centre
+    meas tran input  find v(xrx.bb_out) at=$&t_centre
     let bit = level gt half
     set decoded = "$decoded$&bit"
     if bit ne expected[k]
       let errors = errors + 1
     end
-    let margin = input - thr
     if expected[k] eq 1
       if margin lt lowest_one
         let lowest_one = margin
@@ -61,6 +91,41 @@ if ready
     let k = k + 1
   end
 
+* ------------------------------------------------------------------ trip points
+* The noise margins of these trips are worked out by benches/rxnoise.py
+* after the run. Each trip is read at the data edge on a slow carrier ramp, so it is high
+* on the way up and low on the way down by the ramp's slope times the
+* comparator delay. The slope at each edge is printed. With hysteresis off
+* the two are one trip point, and their mean cancels the delay.
+  let t_ramp0 = tp + 130u
+  let t_peak  = tp + 250u
+  let t_ramp1 = tp + 370u
+  let t_up = -1
+  let t_down = -1
+  meas tran t_up   when v(data)=$&half rise=1 from=$&t_ramp0 to=$&t_peak
+  meas tran t_down when v(data)=$&half fall=1 from=$&t_peak  to=$&t_ramp1
+  let tripped = (t_up gt 0) and (t_down gt 0)
+  if tripped
+    meas tran upper_trip find span at=$&t_up
+    meas tran lower_trip find span at=$&t_down
+    let t_up0 = t_up - 1u
+    let t_down0 = t_down - 1u
+    meas tran before_up   find span at=$&t_up0
+    meas tran before_down find span at=$&t_down0
+    let slope_up = upper_trip - before_up
+    let slope_down = lower_trip - before_down
+    if hysteresis_on eq 0
+      let upper_trip = (upper_trip + lower_trip)/2
+      let lower_trip = upper_trip
+    end
+    let upper_trip_mv = upper_trip*1000
+    let lower_trip_mv = lower_trip*1000
+    let slope_up_mv_us = slope_up*1000
+    let slope_down_mv_us = slope_down*1000
+  else
+    echo "decode: no trip found on the carrier ramp"
+  end
+
 * ------------------------------------------------------------------ supply
   let t_rx0 = tp
   let t_rx1 = tp + 120u
@@ -74,16 +139,28 @@ if ready
   echo "bit_errors = $&errors"
   echo "idd_ua = $&idd_ua"
   echo "cal_step_mv = $&cal_step"
+  echo "release_step_mv = $&release_step_mv"
+  echo "release_step_signed_mv = $&release_step_signed_mv"
+  echo "vgb_residual_mv = $&vgb_residual_mv"
+  echo "vgb_residual_signed_mv = $&vgb_residual_signed_mv"
+  echo "mirror_residual_mv = $&mirror_residual_mv"
+  echo "mirror_residual_signed_mv = $&mirror_residual_signed_mv"
   echo "lowest_one_mv = $&lowest_one_mv"
   echo "highest_zero_mv = $&highest_zero_mv"
   echo "droop_mv = $&droop_mv"
   echo "search_ms = $&search_ms"
+  echo "thr_code = $&thr_code_used"
+  if tripped
+    echo "upper_trip_mv = $&upper_trip_mv"
+    echo "lower_trip_mv = $&lower_trip_mv"
+    echo "trip_slopes_mv_per_us = $&slope_up_mv_us $&slope_down_mv_us"
+  end
   echo "decoded bits $decoded, sent 001011001100"
   let window = time ge (tp - 10u)
-  let comparator_input = (v(xrx.bb_out) - v(xrx.vthr))*window
+  let comparator_input = span*window
   let data_level = v(data)*window
   wrdata chain_wave.txt comparator_input data_level window
 else
-  echo "chain: the search had not ended two bits before the pattern"
+  echo "decode: the search had not ended two bits before the pattern"
 end
 .endc

@@ -15,6 +15,7 @@ Rthr1   high    thr1    100
 Rthr0   low     thr0    100
 Rhyst   high    hyst_en 100
 Rcal    low     cal     100
+Rsettle low     settle  100
 Rtrim4  high    trim4   100
 Rtrim3  low     trim3   100
 Rtrim2  low     trim2   100
@@ -28,7 +29,7 @@ Brf     rf_src  0       v = {carrier} * v(envelope) * sin(2 * pi * 13.56e6 * tim
 Rsrc    rf_src  rf_in   1k
 
 * ------------------------------------------------------------------ receiver
-Xrx     vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 data
+Xrx     vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 settle settle settle data
 +       rx_analog
 Cdata   data    0       5f
 

@@ -11,14 +11,15 @@ Rst   start_src start 1k
 Rthr1 thr1_src thr1 1k
 Rthr0 thr0_src thr0 1k
 Rhys  hyst_src hyst_en 1k
-Vddd  vddd 0 {vdd}
 
 * ------------------------------------------------------------------ trim_sar
 * The comparator output loads a kit buffer, whose output is read by the logic.
 Xdata data 0 0 vddd vddd data_logic sky130_fd_sc_hd__buf_1
 ahost [clk rst_n start data_logic] [d_clk d_rst_n d_start d_cmp] host_in
-asar  [d_clk d_rst_n d_start d_cmp] [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done] trim_sar
-aout  [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done] [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal done] host_out
+asar  [d_clk d_rst_n d_start d_cmp]
++     [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc] trim_sar
+aout  [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc]
++     [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal done l_settle_bias l_settle_cf l_settle_cc] host_out
 .model host_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model trim_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=1n
 .model host_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
@@ -30,4 +31,7 @@ Xb_trim2 l_trim2 0 0 vddd vddd sar_trim2 sky130_fd_sc_hd__buf_2
 Xb_trim1 l_trim1 0 0 vddd vddd sar_trim1 sky130_fd_sc_hd__buf_2
 Xb_trim0 l_trim0 0 0 vddd vddd sar_trim0 sky130_fd_sc_hd__buf_2
 Xb_cal   l_cal   0 0 vddd vddd sar_cal   sky130_fd_sc_hd__buf_2
+Xb_sb    l_settle_bias 0 0 vddd vddd sar_settle_bias sky130_fd_sc_hd__buf_2
+Xb_scf   l_settle_cf   0 0 vddd vddd sar_settle_cf   sky130_fd_sc_hd__buf_2
+Xb_scc   l_settle_cc   0 0 vddd vddd sar_settle_cc   sky130_fd_sc_hd__buf_2
 Cdone done 0 5f

@@ -14,6 +14,7 @@ Vlow  low_src  0 0
 Rthr1 high_src thr1    1k
 Rthr0 low_src  thr0    1k
 Rcal  low_src  cal     1k
+Rsettle low_src settle  1k
 Rhys  high_src hyst_en 1k
 Rt4   high_src trim4   1k
 Rt3   low_src  trim3   1k
@@ -28,10 +29,10 @@ Rrf   rf_src rf_in 1k
 * ------------------------------------------------------------------ front end
 * The leaves are wired as in rx_analog, except that bb_out is broken between
 * the OTA output with the comparator (bb_core) and the feedback side (bb_out).
-Xbias vdd 0 ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac bias
-Xdet  vdd 0 rf_in cal vgb ib_det det_out detector
-Xbb   vdd 0 det_out inm bb_out baseband
-Xcore vdd 0 vref inm bb_core vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+Xbias vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xdet  vdd 0 rf_in cal vgb ib_det bsw bsw_b det_out detector
+Xbb   vdd 0 det_out inm bb_out cfsw cfsw_b baseband
+Xcore vdd 0 vref inm bb_core vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +     ib_ota ib_cmp ib_dac core
 
 * wire estimates, as in rx_analog, bb_out on the OTA side

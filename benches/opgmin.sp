@@ -15,6 +15,7 @@ Vlow  low_src  0 0
 Rthr1 high_src thr1    1k
 Rthr0 low_src  thr0    1k
 Rcal  low_src  cal     1k
+Rsettle low_src settle  1k
 Rhys  high_src hyst_en 1k
 Rt4   high_src trim4   1k
 Rt3   low_src  trim3   1k
@@ -27,7 +28,7 @@ Vrf   rf_src 0 0
 Rrf   rf_src rf_in 1k
 
 * ------------------------------------------------------------------ device under test
-Xrx   vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 data rx_analog
+Xrx   vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 settle settle settle data rx_analog
 Cdata data 0 5f
 
 .control

@@ -16,6 +16,7 @@ Vlow  low_src  0 0
 Rthr1 high_src thr1    1k
 Rthr0 low_src  thr0    1k
 Rcal  low_src  cal     1k
+Rsettle low_src settle  1k
 Rhys  high_src hyst_en 1k
 Rt4   high_src trim4   1k
 Rt3   low_src  trim3   1k
@@ -25,8 +26,8 @@ Rt0   low_src  trim0   1k
 
 * ------------------------------------------------------------------ device under test
 * The OTA is measured inside core, so the comparator is its load.
-Xbias vdd  0 ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac bias
-Xcore vddc 0 vref inm out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+Xbias vdd  0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xcore vddc 0 vref inm out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +     ib_ota ib_cmp ib_dac core
 
 * The loop is closed at DC through a 1 GOhm, 1 F low-pass from the output,

@@ -7,25 +7,29 @@
 Vdd   vdd 0 {vdd}
 
 * ------------------------------------------------------------------ drive
-* bb_out is held at 0.75 V (vref at tt) and inm is swept from 250 mV below
-* to 250 mV above it through 1 MOhm, which drops under 1 uV at these currents.
+* inm is held at 0.75 V (vref at tt), as the OTA holds it in operation,
+* and bb_out is swept from 250 mV below to 250 mV above it.
+* The current into inm is read on Vinm.
 Vcm   cm    0   0.75
-Rbb   cm    bb_out 1k
-Vsw   drive cm  0
-Rin   drive inm 1meg
+Vinm  cm    inm 0
+Vsw   bb_out cm  0
 Vdet  det_src 0 0.4
 Rdet  det_src det_out 1k
 
+* Cf short held open
+Vcfsw  cfsw   0 0
+Vcfswb cfsw_b 0 {vdd}
+
 * ------------------------------------------------------------------ device under test
-Xbb   vdd 0 det_out inm bb_out baseband
+Xbb   vdd 0 det_out inm bb_out cfsw cfsw_b baseband
 
 .control
 set num_threads=1
-save inm bb_out vsw#branch
+save inm bb_out vinm#branch
 dc Vsw -0.25 0.25 0.01
 
 * current into inm, pA
-let ipr = -i(vsw)*1e12
+let ipr = i(vinm)*1e12
 let i_m250 = 1e6
 let i_m200 = 1e6
 let i_p200 = 1e6

@@ -14,8 +14,12 @@ module sarreset;
     logic [4:0] trim;
     logic       cal;
     logic       done;
+    logic       settle_bias;
+    logic       settle_cf;
+    logic       settle_cc;
 
-    trim_sar dut (.clk, .rst_n, .start, .cmp, .trim, .cal, .done);
+    trim_sar dut (.clk, .rst_n, .start, .cmp, .trim, .cal, .done,
+                  .settle_bias, .settle_cf, .settle_cc);
 
     always #(CLK_NS / 2.0) clk = ~clk;
 
@@ -24,31 +28,48 @@ module sarreset;
     int checks          = 0;
     int unsigned seed   = 7;
 
+    // Outputs, least significant first: done, cal, trim[0] to trim[4],
+    // settle_bias, settle_cf, settle_cc.
+    localparam int WIDTH = 10;
+    localparam logic [WIDTH-1:0] RESET_VALUES = {3'b111, 5'd16, 1'b1, 1'b0};
+
+    function automatic logic [WIDTH-1:0] outputs();
+        return {settle_cc, settle_cf, settle_bias, trim, cal, done};
+    endfunction
+
     // Each output bit is counted on its own, so one X in the code counts once.
-    task automatic check(input string where);
-        logic [6:0] outputs;
-        outputs = {trim, cal, done};
-        checks++;
-        for (int i = 0; i < 7; i++)
-            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+    task automatic count_unknowns(input string where);
+        logic [WIDTH-1:0] now;
+        now = outputs();
+        for (int i = 0; i < WIDTH; i++)
+            if (now[i] !== 1'b0 && now[i] !== 1'b1) begin
                 unknown_outputs++;
                 $display("FAIL: output bit %0d unknown %s", i, where);
             end
-        if (trim !== 5'd16 || cal !== 1'b1 || done !== 1'b0) begin
+    endtask
+
+    task automatic check(input string where);
+        checks++;
+        count_unknowns(where);
+        if (outputs() !== RESET_VALUES) begin
             wrong_values++;
-            $display("FAIL: reset values %s: trim %0d cal %b done %b", where, trim, cal, done);
+            $display("FAIL: reset values %s: trim %0d cal %b done %b settle %b%b%b",
+                     where, trim, cal, done, settle_bias, settle_cf, settle_cc);
         end
     endtask
 
     task automatic check_known(input string where);
         checks++;
-        if ((^{trim, cal, done}) === 1'bx) begin
-            unknown_outputs++;
-            $display("FAIL: unknown output %s", where);
-        end
+        count_unknowns(where);
     endtask
 
+    int sequence_clocks;
+
     initial begin
+        // whole sequence from start to done, plus a margin past it
+        sequence_clocks = 3 + dut.BIAS_CLOCKS + dut.SETTLE + 5 * (dut.SAMPLES + 2)
+                          + dut.RELEASE_CLOCKS + dut.CC_CLOCKS + 10;
+
         // power-up: registers start unknown, reset asserted with no clock edge
         #(CLK_NS / 3.0) rst_n = 1'b0;
         #1 check("at first reset, before any clock");
@@ -64,8 +85,8 @@ module sarreset;
         end
         start = 1'b0;
 
-        // release, a search with a random comparator, and reset at every phase
-        for (int phase = 0; phase < 1300; phase += 37) begin
+        // release, a search with a random comparator, and reset at every clock
+        for (int phase = 0; phase <= sequence_clocks; phase++) begin
             rst_n = 1'b1;
             @(posedge clk);
             start = 1'b1;

@@ -10,12 +10,16 @@
 * hysteresis off and the 44 mV tap, so the trip lies above the baseline for
 * any offset in the trim range. The mean of the rising and falling trips
 * cancels the comparator delay.
-.param samples   = 255
+.param samples        = 19
+.param bias_clocks    = 25
+.param settle_clocks  = 200
+.param release_clocks = 20
+.param cc_clocks      = 2
 .param t_b0      = 30u
 .param t_bramp   = 50u
 .param t_sel     = {t_b0 + 2*t_bramp + 10u}
 .param t_start   = {t_sel + 20u}
-.param t_search  = {(6 + 5*(samples + 2))*10u}
+.param t_search  = {(4 + bias_clocks + settle_clocks + 5*(samples + 2) + release_clocks + cc_clocks)*10u}
 .param t_a0      = {t_start + t_search + 50u}
 .param t_aramp   = 40u
 .param t_stop    = {t_a0 + 2*t_aramp + 10u}
@@ -51,21 +55,28 @@ Brf  rf_src 0 v = v(amp)*v(car)
 Rrf  rf_src rf_in 1k
 
 * ------------------------------------------------------------------ code 16 fixture
-* Kit muxes hold code 16 with cal low until t_sel, then hand the pins to
-* trim_sar. The logic is in reset meanwhile, with cal high at its output.
+* Kit muxes hold code 16 in the receive state (cal and every settle pin low)
+* until t_sel, then hand the pins to trim_sar. The logic is in reset
+* meanwhile, so the hand-over starts the settle state, and the offset after
+* trim is taken after the Cf release that ends the sequence.
 Vsel  sel_src 0 pwl(0 {vdd} {t_sel} {vdd} {t_sel+20n} 0)
 Rsel  sel_src sel 1k
-Xm_trim4 sar_trim4 vddd sel 0 0 vddd vddd trim4 sky130_fd_sc_hd__mux2_1
-Xm_trim3 sar_trim3 0    sel 0 0 vddd vddd trim3 sky130_fd_sc_hd__mux2_1
-Xm_trim2 sar_trim2 0    sel 0 0 vddd vddd trim2 sky130_fd_sc_hd__mux2_1
-Xm_trim1 sar_trim1 0    sel 0 0 vddd vddd trim1 sky130_fd_sc_hd__mux2_1
-Xm_trim0 sar_trim0 0    sel 0 0 vddd vddd trim0 sky130_fd_sc_hd__mux2_1
-Xm_cal   sar_cal   0    sel 0 0 vddd vddd cal   sky130_fd_sc_hd__mux2_1
+Xm_trim4 sar_trim4       vddd sel 0 0 vddd vddd trim4       sky130_fd_sc_hd__mux2_1
+Xm_trim3 sar_trim3       0    sel 0 0 vddd vddd trim3       sky130_fd_sc_hd__mux2_1
+Xm_trim2 sar_trim2       0    sel 0 0 vddd vddd trim2       sky130_fd_sc_hd__mux2_1
+Xm_trim1 sar_trim1       0    sel 0 0 vddd vddd trim1       sky130_fd_sc_hd__mux2_1
+Xm_trim0 sar_trim0       0    sel 0 0 vddd vddd trim0       sky130_fd_sc_hd__mux2_1
+Xm_cal   sar_cal         0    sel 0 0 vddd vddd cal         sky130_fd_sc_hd__mux2_1
+Xm_sb    sar_settle_bias 0    sel 0 0 vddd vddd settle_bias sky130_fd_sc_hd__mux2_1
+Xm_scf   sar_settle_cf   0    sel 0 0 vddd vddd settle_cf   sky130_fd_sc_hd__mux2_1
+Xm_scc   sar_settle_cc   0    sel 0 0 vddd vddd settle_cc   sky130_fd_sc_hd__mux2_1
 
 * ------------------------------------------------------------------ device under test
 Vdd   vdd  0 {vdd}
+Vddd  vddd 0 {vdd}
 Ibias ibias 0 100n
-Xrx vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 data rx_analog
+Xrx vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0
++   settle_bias settle_cf settle_cc data rx_analog
 
 .include benches/offset.inc
 .end

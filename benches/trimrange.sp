@@ -12,8 +12,8 @@
 Vdd     vdd   0   {vdd}
 Iref    ibias 0   100n
 
-Xbias   vdd 0 ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac bias
-Xcore   vdd 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+Xbias   vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xcore   vdd 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +       ib_ota ib_cmp ib_dac core
 
 * receiving diode of the detector on ib_det
@@ -57,6 +57,7 @@ Cf      inm   bb_out 0.1p
 * cal 0, hysteresis off, thr 2; trim counts up one code a period
 Vcal    cal_s   0 0
 Rcal    cal_s   cal   1k
+Rsettle cal_s   settle 1k
 Vhyst   hyst_s  0 0
 Rhyst   hyst_s  hyst_en 1k
 Vthr1   thr1_s  0 {vdd}

@@ -1,7 +1,8 @@
 * ==============================================================================
 * bias.spice : reference mirrors, vref foot, vthr ladder, vgb
 * ==============================================================================
-.subckt bias vdd vss ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac
+.subckt bias vdd vss ibias thr1 thr0 cal settle_bias settle_cf vref vthr vgb ib_det ib_ota ib_cmp ib_dac
++ bsw bsw_b cfsw cfsw_b
 
 * ------------------------------------------------------------------------------
 * PMOS reference and mirror outputs
@@ -25,11 +26,13 @@ Xpdac1  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.5
 Xpdac2  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* vthr ladder, 110 kOhm a step
+* vthr ladder, taps at 13.5, 22 and 44 mV
 * ------------------------------------------------------------------------------
-* l=109.6 gives 110 kOhm at tt, head resistance included
-Xr1     tap1  vref  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
-Xr2     tap2  tap1  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
+* l=109.6 gives 110 kOhm at tt, head resistance included. Tap 1 sits at
+* 13.5 mV, the middle of the eye of the 15 mV range, and tap 2 stays at
+* 22 mV.
+Xr1     tap1  vref  vss sky130_fd_pr__res_high_po w=0.35 l=134.5
+Xr2     tap2  tap1  vss sky130_fd_pr__res_high_po w=0.35 l=84.7
 Xr3a    tap3m tap2  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
 Xr3b    tap3  tap3m vss sky130_fd_pr__res_high_po w=0.35 l=109.6
 
@@ -83,6 +86,65 @@ Xcgb1   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xcgb2   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xcgb3   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xcgb4   vgb     vref    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* vgb settle switch
+* Shorts the filter from reset until the bias release. The nfet sits in an
+* isolated p-well on vgb_raw, whose junction to its deep n-well lands on the
+* driven vgb_raw. The pfet dummy in the filter's n-well stays off for the
+* whole ramp and returns the overlap charge of the switch, for a kick of
+* under 3 uV on vgb at every corner.
+Xsvgb   vgb     bsw     vgb_raw vgb_raw sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdvgb   vgb     bsw_b   vgb     vgb_raw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* Slow switch drivers
+* ------------------------------------------------------------------------------
+* Each settle switch gate is a starved inverter, 25 nA each way into
+* 0.25 pF, so its edges take about 18 us and the channel charge returns to
+* the driven side. The limiters take their gates from a branch of their own
+* (nslow, pslow), decoupled by MIM, because limiters on ibias and vref
+* kicked the reference at every edge, and the held nodes then froze a
+* disturbed vgb_raw and ib_det.
+Xslp    nslow   ibias   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58  as=0.58  pd=4.58 ps=4.58
+Xsln    nslow   nslow   vss  vss sky130_fd_pr__nfet_01v8 w=1   l=4  ad=0.29  as=0.29  pd=2.58 ps=2.58
+Xslc    nslow   vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xspn    pslow   nslow   vss  vss sky130_fd_pr__nfet_01v8 w=1   l=4  ad=0.29  as=0.29  pd=2.58 ps=2.58
+Xspp    pslow   pslow   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58  as=0.58  pd=4.58 ps=4.58
+Xspc    pslow   vdd     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* fast complements
+Xsbip   settle_bias_b settle_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xsbin   settle_bias_b settle_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xscip   settle_cf_b   settle_cf   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xscin   settle_cf_b   settle_cf   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bsw from settle_bias_b
+Xu1    u1     pslow   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+Xp1    bsw    settle_bias_b u1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xn1    bsw    settle_bias_b d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd1    d1     nslow   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58 ps=2.58
+Xc1    bsw    vss   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* bsw_b from settle_bias
+Xu2    u2     pslow   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+Xp2    bsw_b  settle_bias   u2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xn2    bsw_b  settle_bias   d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd2    d2     nslow   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58 ps=2.58
+Xc2    bsw_b  vss   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* cfsw from settle_cf_b
+Xu3    u3     pslow   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+Xp3    cfsw   settle_cf_b   u3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xn3    cfsw   settle_cf_b   d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd3    d3     nslow   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58 ps=2.58
+Xc3    cfsw   vss   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* cfsw_b from settle_cf
+Xu4    u4     pslow   vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+Xp4    cfsw_b settle_cf     u4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xn4    cfsw_b settle_cf     d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd4    d4     nslow   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58 ps=2.58
+Xc4    cfsw_b vss   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * ------------------------------------------------------------------------------
 * Threshold decode

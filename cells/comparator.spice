@@ -82,12 +82,4 @@ Xg1p1   g1m    hyst_b  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 a
 Xg1p2   hold1  o1      g1m  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xg1n1   hold1  hyst_b  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xg1n2   hold1  o1      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire estimates
-Cw_tail  tail  vss 2f
-Cw_hc    hc    vss 1f
-Cw_n8    n8    vss 1f
-Cw_s2    s2    vss 1f
-Cw_o1    o1    vss 1f
-Cw_o1s   o1s   vss 1f
 .ends comparator

@@ -1,7 +1,7 @@
 * ==============================================================================
 * detector.spice : subthreshold PMOS source-follower envelope detector
 * ==============================================================================
-.subckt detector vdd vss rf_in cal vgb ib_det det_out
+.subckt detector vdd vss rf_in cal vgb ib_det bsw bsw_b det_out
 
 * input coupling and gate bias
 * Nothing but R_g reaches the gate, so cal leaves no charge on it.
@@ -55,6 +55,19 @@ Xfilter1  mirror_gate mirror_gate ib_det ib_det sky130_fd_pr__pfet_01v8 w=0.42 l
 Xfilter2  ib_det  ib_det  mirror_gate ib_det sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +         ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xgatecap  mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* mirror gate settle switch
+* Shorts the filter from reset until the bias release, so the 5 pF need not
+* charge through the pseudo-resistor. An nfet in an isolated p-well on
+* ib_det keeps every junction on the held node off the rails, and the
+* p-well's junction to its deep n-well lands on the driven ib_det. The pfet
+* dummy on the complementary ramp, off for the whole ramp, returns most of
+* the overlap charge: the kick is under 1 uV at tt, -6 uV at ss_cold, where
+* it stays for seconds, and +25 uV at ff_hot, where it decays in 0.4 ms.
+Xmsw      mirror_gate bsw ib_det ib_det sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmdummy   mirror_gate bsw_b mirror_gate ib_det sky130_fd_pr__pfet_01v8 w=0.74 l=0.15
++         ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 
 * source follower, own well on det_out
 * W/L=10 as before, at four times the gate area of W=5 L=0.5, which cuts its

@@ -1,11 +1,13 @@
 * ==============================================================================
 * rx_analog.spice : top wiring of the four analog leaves
 * ==============================================================================
-.subckt rx_analog vdd vss rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 data
-Xbias vdd vss ibias thr1 thr0 cal vref vthr vgb ib_det ib_ota ib_cmp ib_dac bias
-Xdet  vdd vss rf_in cal vgb ib_det det_out detector
-Xbb   vdd vss det_out inm bb_out baseband
-Xcore vdd vss vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en data
+.subckt rx_analog vdd vss rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0
++ settle_bias settle_cf settle_cc data
+Xbias vdd vss ibias thr1 thr0 cal settle_bias settle_cf vref vthr vgb ib_det ib_ota ib_cmp ib_dac
++     bsw bsw_b cfsw cfsw_b bias
+Xdet  vdd vss rf_in cal vgb ib_det bsw bsw_b det_out detector
+Xbb   vdd vss det_out inm bb_out cfsw cfsw_b baseband
+Xcore vdd vss vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle_cc data
 +     ib_ota ib_cmp ib_dac core
 
 * wire estimates between leaves
@@ -19,4 +21,8 @@ Cw_ib_det ib_det vss 5f
 Cw_ib_ota ib_ota vss 5f
 Cw_ib_cmp ib_cmp vss 5f
 Cw_ib_dac ib_dac vss 5f
+Cw_bsw    bsw    vss 5f
+Cw_bsw_b  bsw_b  vss 5f
+Cw_cfsw   cfsw   vss 5f
+Cw_cfsw_b cfsw_b vss 5f
 .ends rx_analog

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# sizing.py : error, current and OTA budgets with device sizes
+# sizing.py : budgets, settle sequence and device sizes
 # ==============================================================================
 """Budgets of the receiver front end, from design/budget.toml.
 
@@ -26,7 +26,18 @@ REQUIRED = {
                "comparator_delay_us", "bit_us", "c_hold_pf", "c_det_other_pf"],
     "ota": ["c_comp_pf", "c_load_pf", "slew_needed_v_us"],
     "dac": ["unit_na", "preamp_tail_ua", "codes", "unit_area_um2", "avt_mv_um"],
-    "trim": ["limit_mv", "widest_step_mv", "noise_cal_mv", "flicker_factor", "samples_built"],
+    "trim": ["limit_mv", "residual_budget_mv", "widest_step_mv", "widest_step_hot_mv",
+             "noise_cal_mv", "noise_cal_white_mv", "band_low_hz", "band_high_hz",
+             "fraction_limit_pct"],
+    "sequence": ["clock_khz", "samples", "latency_clocks", "bias_clocks", "settle_clocks",
+                 "release_clocks", "cc_clocks"],
+    "settle": ["bb_error_mv", "vgb_to_bb", "mirror_to_bb", "vref_mv", "vgb_mv", "vgb_cap_pf",
+               "vgb_other_pf", "vgb_sink_na", "mirror_cap_pf", "mirror_gate_area_um2",
+               "cox_p_ff_um2", "mirror_sink_na", "diode_w_um", "diode_l_um",
+               "mirror_switch_overdrive_v", "follower_ugf_khz", "c_comp_settle_pf"],
+    "switch": ["w_um", "l_um", "vtn_v", "driver_na", "edge_cap_pf", "edge_other_ff"],
+    "overlap": ["cgdo_n", "cgdl_n", "cf_n", "cgdo_p", "cgdl_p", "cf_p", "cf_w_n_um", "cf_w_p_um",
+                "cf_vtp_v"],
 }
 
 
@@ -61,6 +72,8 @@ def check_budget(data):
                 raise BudgetError(f"{section}.{key} is not finite")
             if key != "temp_c" and value < 0:
                 raise BudgetError(f"{section}.{key} is negative: {value}")
+            if section == "sequence" and not (isinstance(value, int) and value >= 1):
+                raise BudgetError(f"{section}.{key} is not a count of clocks: {value!r}")
     return data
 
 
@@ -151,25 +164,303 @@ def dac_lsb(unit, preamp_tail, slope_n, temp_c):
     return 2.0 * unit / gm_side
 
 
-def majority_samples(limit, widest_step, sigma, flicker_factor):
-    """Odd sample count that keeps half the widest step plus 3 sigma within limit.
+def flicker_coefficient(total, white, band_low, band_high):
+    """a of S(f) = a / f, V^2, from the total and white parts over one band.
+
+    This is the split that bbnoise makes, so its white figure comes back.
+    """
+    if white > total:
+        raise BudgetError("white noise above the total")
+    return (total ** 2 - white ** 2) / math.log(band_high / band_low)
+
+
+def search_noise(flicker_a, white, band_high, clock_hz, samples, latency, bits=5):
+    """Noise as the majority vote sees it, V rms, and the rates that split it.
+
+    The white part and the 1/f power above the bit rate change from sample to
+    sample and are averaged within a bit. The 1/f power from the search rate
+    to the bit rate changes only between bits. What lies below the search
+    rate is an offset to the search and is trimmed in.
+    """
+    bit_hz = clock_hz / (samples + latency)
+    search_hz = bit_hz / bits
+    within = white ** 2
+    if bit_hz < band_high:
+        within += flicker_a * math.log(band_high / bit_hz)
+    return {
+        "bit_hz": bit_hz,
+        "search_hz": search_hz,
+        "within_v": math.sqrt(within),
+        "between_v": math.sqrt(flicker_a * math.log(bit_hz / search_hz)),
+        # first-order stand-in for the between-bit part, corner at the
+        # geometric mean of the two rates
+        "tau_s": 1.0 / (2.0 * math.pi * math.sqrt(bit_hz * search_hz)),
+    }
+
+
+def decision_sigma(within, between, samples):
+    """Input-referred noise of one majority decision, V rms.
 
     A majority of N samples of sign(x + noise) decides like one sample with
-    noise sigma * sqrt(pi / 2) / sqrt(N).
+    noise sigma * sqrt(pi / 2) / sqrt(N), for the part that changes between
+    samples.
     """
-    allowance = limit - widest_step / 2.0
-    if allowance <= 0:
-        raise BudgetError("half the widest step already exceeds the limit")
-    needed = (3.0 * flicker_factor * sigma * math.sqrt(math.pi / 2.0) / allowance) ** 2
-    count = max(1, math.ceil(needed))
-    return count if count % 2 else count + 1
+    return math.sqrt(math.pi / 2.0 * within ** 2 / samples + between ** 2)
 
 
-def decision_sigma(sigma, samples):
-    return sigma * math.sqrt(math.pi / 2.0 / samples)
+def normal_pdf(x):
+    return math.exp(-x * x / 2.0) / math.sqrt(2.0 * math.pi)
+
+
+def normal_tail(x):
+    """P(z > x) for a standard normal z."""
+    return 0.5 * math.erfc(x / math.sqrt(2.0))
+
+
+def fraction_above(limit, step, sigma):
+    """Share of searches that end above limit, offsets uniform over the range.
+
+    Every step is taken as wide as step. The noiseless search ends within
+    step / 2. A wrong decision at a trip point delta away ends at delta +
+    step / 2, and every offset passes the two trip points around it, so the
+    distance to a tested trip point has density 2 / step.
+    """
+    room = limit - step / 2.0
+    if room < 0:
+        raise BudgetError("half the step already exceeds the limit")
+    if sigma <= 0:
+        return 0.0
+    x = room / sigma
+    return 2.0 / step * sigma * (normal_pdf(x) - x * normal_tail(x))
+
+
+def samples_needed(limit, steps, fraction_limit, flicker_a, white, band_high, clock_hz,
+                   latency, largest=1023):
+    """Smallest odd count that keeps fraction_above within limit at every step."""
+    for samples in range(1, largest + 1, 2):
+        noise = search_noise(flicker_a, white, band_high, clock_hz, samples, latency)
+        sigma = decision_sigma(noise["within_v"], noise["between_v"], samples)
+        if all(fraction_above(limit, step, sigma) <= fraction_limit for step in steps):
+            return samples
+    raise BudgetError(f"no odd count up to {largest} keeps the searches within the limit")
+
+
+def sequence_clocks(samples, latency, bias, settle, release, cc, bits=5):
+    """Clock edges from the first edge that samples start to done.
+
+    The two-flop synchroniser hands start on two edges later.
+    """
+    return 1 + 2 + bias + settle + bits * (samples + latency) + release + cc
+
+
+# ------------------------------------------------------------------ settle phase
+def settle_time(swing, tolerance, slew_rate, tau):
+    """Time for a node to come within tolerance of its end value, s.
+
+    The node slews until its error falls to slew_rate * tau, where the
+    linear response takes over.
+    """
+    for name, value in (("swing", swing), ("tolerance", tolerance),
+                        ("slew rate", slew_rate), ("time constant", tau)):
+        if value <= 0:
+            raise BudgetError(f"settle time needs a positive {name}")
+    handover = slew_rate * tau
+    slewing = max(0.0, swing - handover) / slew_rate
+    start = min(swing, handover)
+    linear = tau * math.log(start / tolerance) if start > tolerance else 0.0
+    return {"slew_s": slewing, "linear_s": linear, "total_s": slewing + linear}
+
+
+def gm_inversion(current, aspect, mu_cox, slope_n, temp_c):
+    """Gate transconductance from weak to strong inversion (EKV interpolation), A/V."""
+    inversion = current / (aspect * specific_current(mu_cox, slope_n, temp_c))
+    return gm_weak(current, slope_n, temp_c) * 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * inversion))
+
+
+def switch_resistance(mu_cox, aspect, overdrive):
+    """On-resistance of a switch in the linear region, Ohm."""
+    if overdrive <= 0:
+        raise BudgetError(f"switch overdrive {overdrive:.3f} V leaves it off")
+    return 1.0 / (mu_cox * aspect * overdrive)
+
+
+def ramp_time(capacitance, current, swing):
+    """Full edge of a current-starved driver, s."""
+    return capacitance * swing / current
+
+
+# ------------------------------------------------------------------ Cf release
+def overlap_capacitance(width, cgdo, cgdl, cf, ldd_share=1.0):
+    """Gate to one diffusion of an off device, F.
+
+    cgdl, the bias-dependent overlap of the lightly doped drain, is counted
+    by ldd_share, from 0 to 1.
+    """
+    return width * (cgdo + ldd_share * cgdl + cf)
+
+
+def release_step(c_nfet, c_pfet, c_f, vdd, vin, vtn, vtp):
+    """Steps on bb_out from the overlap charge left on inm, V.
+
+    Both gates ramp at one rate in opposite directions. The pair is off once
+    the later device is off, and from there each gate still moves by the
+    same swing. The nfet gate falls, which raises bb_out through Cf, and the
+    pfet gate rises, which lowers it.
+    """
+    swing = min(vin + vtn, vdd - vin + vtp)
+    if swing <= 0:
+        raise BudgetError("the Cf switch never conducts")
+    nfet = c_nfet * swing / c_f
+    pfet = -c_pfet * swing / c_f
+    return {"swing_v": swing, "nfet_v": nfet, "pfet_v": pfet, "net_v": nfet + pfet}
 
 
 # ------------------------------------------------------------------ report
+def settle_report(data):
+    """Settle times of the held nodes, switch edges and the Cf release step."""
+    op = data["operating"]
+    cur = data["current"]
+    sig = data["signal"]
+    seq = data["sequence"]
+    st = data["settle"]
+    sw = data["switch"]
+    ov = data["overlap"]
+    trim = data["trim"]
+    micro, pico, milli, femto = 1e-6, 1e-12, 1e-3, 1e-15
+    temp = op["temp_c"]
+    vdd = op["vdd_v"]
+    period = 1.0 / (seq["clock_khz"] * 1e3)
+    bb_error = st["bb_error_mv"] * milli
+    mu_n = op["mu_cox_n_ua"] * micro
+    aspect_switch = sw["w_um"] / sw["l_um"]
+
+    # vgb: follower source against its sink, through the switch
+    c_vgb = (st["vgb_cap_pf"] + st["vgb_other_pf"]) * pico
+    sink_vgb = st["vgb_sink_na"] * 1e-9
+    vref = st["vref_mv"] * milli
+    vgb = st["vgb_mv"] * milli
+    r_vgb = switch_resistance(mu_n, aspect_switch, vdd - vgb - sw["vtn_v"])
+    g_vgb = sink_vgb / thermal_voltage(temp)
+    vgb_settle = settle_time(vref - vgb, bb_error / st["vgb_to_bb"], sink_vgb / c_vgb,
+                             c_vgb * (1.0 / g_vgb + r_vgb))
+
+    # mirror gate: pfet diode against the ib_det sink, through the switch.
+    # The gate rises with vdd through its capacitor, so the supply bounds
+    # the swing.
+    c_mirror = st["mirror_cap_pf"] * pico + st["mirror_gate_area_um2"] * st["cox_p_ff_um2"] * femto
+    sink_mirror = st["mirror_sink_na"] * 1e-9
+    g_diode = gm_inversion(sink_mirror, st["diode_w_um"] / st["diode_l_um"],
+                           op["mu_cox_p_ua"] * micro, op["slope_n"], temp)
+    r_mirror = switch_resistance(mu_n, aspect_switch, st["mirror_switch_overdrive_v"])
+    mirror_settle = settle_time(vdd, bb_error / st["mirror_to_bb"], sink_mirror / c_mirror,
+                                c_mirror * (1.0 / g_diode + r_mirror))
+
+    # bb_out and inm: OTA follower into Cin in series with C_hold, from
+    # either rail
+    c_comp = (data["ota"]["c_comp_pf"] + st["c_comp_settle_pf"]) * pico
+    c_det = (sig["c_hold_pf"] + sig["c_det_other_pf"]) * pico
+    c_follower_load = 1.0 / (1.0 / (sig["c_in_pf"] * pico) + 1.0 / c_det)
+    slew_bb = min(cur["ota_tail"] * micro / c_comp, cur["ota_second"] * micro / c_follower_load)
+    tau_bb = 1.0 / (2.0 * math.pi * st["follower_ugf_khz"] * 1e3)
+    bb_settle = settle_time(vdd, bb_error, slew_bb, tau_bb)
+
+    # windows: the bias switches close at reset and open bias_clocks after
+    # the synchronised start
+    bias_window = (3 + seq["bias_clocks"]) * period
+    slowest_bias = max(vgb_settle["total_s"], mirror_settle["total_s"])
+    edge = ramp_time(sw["edge_cap_pf"] * pico + sw["edge_other_ff"] * femto,
+                     sw["driver_na"] * 1e-9, vdd)
+
+    # Cf release, with the ldd overlap counted in full and left out
+    overlaps = {
+        share: (overlap_capacitance(ov["cf_w_n_um"] * micro, ov["cgdo_n"], ov["cgdl_n"], ov["cf_n"],
+                                    share),
+                overlap_capacitance(ov["cf_w_p_um"] * micro, ov["cgdo_p"], ov["cgdl_p"], ov["cf_p"],
+                                    share))
+        for share in (1.0, 0.0)
+    }
+    releases = {share: release_step(c_nfet, c_pfet, sig["c_f_pf"] * pico, vdd, vref, sw["vtn_v"],
+                                    ov["cf_vtp_v"])
+                for share, (c_nfet, c_pfet) in overlaps.items()}
+    c_nfet, c_pfet = overlaps[1.0]
+    release = releases[1.0]
+    allowance = (trim["limit_mv"] - trim["residual_budget_mv"]) * milli
+    balanced_w_p = c_nfet / (c_pfet / ov["cf_w_p_um"])
+
+    return {
+        "settle_vgb_slew_us": vgb_settle["slew_s"] / micro,
+        "settle_vgb_linear_us": vgb_settle["linear_s"] / micro,
+        "settle_vgb_us": vgb_settle["total_s"] / micro,
+        "settle_vgb_switch_ohm": r_vgb,
+        "settle_mirror_slew_us": mirror_settle["slew_s"] / micro,
+        "settle_mirror_linear_us": mirror_settle["linear_s"] / micro,
+        "settle_mirror_us": mirror_settle["total_s"] / micro,
+        "settle_mirror_diode_gm_us": g_diode / micro,
+        "settle_bb_slew_us": bb_settle["slew_s"] / micro,
+        "settle_bb_linear_us": bb_settle["linear_s"] / micro,
+        "settle_bb_us": bb_settle["total_s"] / micro,
+        "settle_follower_load_pf": c_follower_load / pico,
+        "bias_window_us": bias_window / micro,
+        "reset_hold_needed_us": max(0.0, slowest_bias - bias_window) / micro,
+        "settle_window_us": seq["settle_clocks"] * period / micro,
+        "cc_window_us": seq["cc_clocks"] * period / micro,
+        "switch_edge_us": edge / micro,
+        "cf_overlap_nfet_af": c_nfet / 1e-18,
+        "cf_overlap_pfet_af": c_pfet / 1e-18,
+        "cf_release_swing_v": release["swing_v"],
+        "cf_release_nfet_mv": release["nfet_v"] / milli,
+        "cf_release_pfet_mv": release["pfet_v"] / milli,
+        "cf_release_net_mv": release["net_v"] / milli,
+        "cf_release_net_no_ldd_mv": releases[0.0]["net_v"] / milli,
+        "cf_release_allowance_mv": allowance / milli,
+        "cf_release_balanced_pfet_w_um": balanced_w_p,
+        "checks": {
+            "bb_settled_before_search": bb_settle["total_s"] <= seq["settle_clocks"] * period,
+            "bias_edge_within_settle": edge <= seq["settle_clocks"] * period,
+            "cf_edge_within_cc": edge <= seq["cc_clocks"] * period,
+            "cf_release_within_allowance": all(abs(result["net_v"]) <= allowance
+                                               for result in releases.values()),
+        },
+    }
+
+
+def trim_report(data):
+    """Majority count, decision noise and the length of the sequence."""
+    trim = data["trim"]
+    seq = data["sequence"]
+    milli = 1e-3
+    clock = seq["clock_khz"] * 1e3
+    limit = trim["limit_mv"] * milli
+    steps = {"tt": trim["widest_step_mv"] * milli, "ff_hot": trim["widest_step_hot_mv"] * milli}
+    flicker_a = flicker_coefficient(trim["noise_cal_mv"] * milli, trim["noise_cal_white_mv"] * milli,
+                                    trim["band_low_hz"], trim["band_high_hz"])
+    white = trim["noise_cal_white_mv"] * milli
+    needed = samples_needed(limit, steps.values(), trim["fraction_limit_pct"] / 100.0, flicker_a,
+                            white, trim["band_high_hz"], clock, seq["latency_clocks"])
+    built = int(seq["samples"])
+    noise = search_noise(flicker_a, white, trim["band_high_hz"], clock, built, seq["latency_clocks"])
+    sigma = decision_sigma(noise["within_v"], noise["between_v"], built)
+    above = {corner: 100.0 * fraction_above(limit, step, sigma) for corner, step in steps.items()}
+    clocks = sequence_clocks(built, seq["latency_clocks"], seq["bias_clocks"], seq["settle_clocks"],
+                             seq["release_clocks"], seq["cc_clocks"])
+    return {
+        "majority_samples_needed": needed,
+        "majority_samples_built": built,
+        "decision_sigma_mv": sigma / milli,
+        "searches_above_limit_tt_pct": above["tt"],
+        "searches_above_limit_ff_hot_pct": above["ff_hot"],
+        "sarbench_sigma_uv": round(noise["within_v"] / 1e-6),
+        "sarbench_flicker_uv": round(noise["between_v"] / 1e-6),
+        "sarbench_tau_clk": round(noise["tau_s"] * clock),
+        "sequence_clocks": clocks,
+        "sequence_ms": clocks / clock / milli,
+        "checks": {
+            "samples_odd": built % 2 == 1,
+            "samples_enough": built >= needed,
+        },
+    }
+
+
 def budget_report(data):
     op = data["operating"]
     cur = data["current"]
@@ -214,8 +505,6 @@ def budget_report(data):
     zero = zero_after_one(hot_step, loop["tau_s"], tau_det, sig["bit_us"] * micro,
                           sig["comparator_delay_us"] * micro, (lower - residual) * milli)
 
-    samples_needed = majority_samples(trim["limit_mv"], trim["widest_step_mv"], trim["noise_cal_mv"],
-                               trim["flicker_factor"])
     total = sum(cur[key] for key in ("reference", "mirror_refs", "ladder", "vgb", "dac",
                                      "follower", "ota_tail", "ota_second", "comparator"))
 
@@ -229,6 +518,10 @@ def budget_report(data):
         "preamp pair (each)": aspect_for(dac["preamp_tail_ua"] * micro / 2.0, 0.1,
                                          op["mu_cox_n_ua"] * micro, n, temp),
     }
+
+    search = trim_report(data)
+    settle = settle_report(data)
+    checks = {**search.pop("checks"), **settle.pop("checks")}
 
     return {
         "gm1_us": gm1 / micro, "gm2_us": gm2 / micro, "gm_ratio": gm2 / gm1,
@@ -248,11 +541,9 @@ def budget_report(data):
         "zero_margin_sigma": zero["margin_v"] / milli / sig["noise_mv"],
         "lsb_mv": lsb / milli, "trim_half_range_mv": half_range / milli,
         "carry_error_3sigma_lsb": carry_error_lsb,
-        "majority_samples_needed": samples_needed,
-        "majority_samples_built": trim["samples_built"],
-        "decision_sigma_mv": decision_sigma(trim["noise_cal_mv"], trim["samples_built"]),
-        "half_step_plus_3_sigma_mv": trim["widest_step_mv"] / 2.0
-        + 3.0 * trim["flicker_factor"] * decision_sigma(trim["noise_cal_mv"], trim["samples_built"]),
+        **search,
+        **settle,
+        "checks": checks,
         "current_total_ua": total, "current_limit_ua": cur["limit"],
         "current_target_ua": cur["target"],
         "sizes_w_over_l": sizes,
@@ -271,6 +562,12 @@ def print_report(report):
             print(f"{key} = {value}")
 
 
+def misses(report):
+    """Names of the OTA rules and budget checks that do not hold."""
+    return [name for group in ("rules", "checks") for name, held in report[group].items()
+            if not held]
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else DEFAULT_BUDGET
     try:
@@ -279,9 +576,9 @@ def main(argv):
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     print_report(report)
-    failed = [name for name, held in report["rules"].items() if not held]
+    failed = misses(report)
     if failed:
-        print(f"sizing: OTA rules broken: {', '.join(failed)}", file=sys.stderr)
+        print(f"sizing: budget missed: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

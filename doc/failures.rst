@@ -242,3 +242,73 @@ above 1.5 mV against 1 % (sarbench, make sarbench). The 1/f part between one
 bit and one search is not averaged by more samples, and half the widest step
 (1.26 mV at tt) leaves only 0.24 mV for it. The row trim_decision stands in
 signoff/pending.
+
+5 Settle phase
+==============
+
+5.1 Switch drivers on the reference
+-----------------------------------
+The first slow drivers of the settle switches were starved inverters whose
+current limiters took their gates from ibias and vref. Each edge coupled
+into those nodes through the limiters' gates, so the reference moved while
+the switches opened, and the held nodes froze a disturbed vgb_raw and
+ib_det. A scratch deck of the release steps (settle state from its
+operating point, each switch released in turn) gave kicks of -93 uV on vgb
+and -200 uV on the mirror gate, and a Cf release step of -6.3 mV on bb_out
+at tt (-3.0 and -3.2 mV at ss_cold and ff_hot). The limiters now take their
+gates from a branch of their own (nslow, pslow) with MIM decoupling, which
+brought the same figures to -10.7 uV, -31 uV and +0.94 mV.
+
+5.2 Dummies and the complementary switch
+----------------------------------------
+With equal widths (W=0.42) the Cf switch left +0.78 to +0.98 mV on bb_out
+over the three corners, because the nfet couples about 3.3 times more
+overlap charge per um than the pfet in these bins. Pfet widths of 0.64,
+0.84, 1.26 and 1.5 um gave +0.73, +0.55, +0.17 and -0.04 mV at tt (same
+scratch deck), and 1.4 um was kept. The vgb dummy at W=0.42 left -10.7 uV
+on vgb, against the 3 uV that bb_out allows, and at W=0.84 at most 2.6 uV.
+The mirror-gate dummy at W=0.42, 0.64 and 0.74 left -31, -9 and +0.8 uV at
+tt, and at W=0.74 -6.3 uV at ss_cold and +25 uV at ff_hot. The ff_hot kick
+decays through the pseudo-resistor in about 0.4 ms, so the search waits
+2 ms (SETTLE = 200 clocks) after the bias release, and the powerup bench
+shows residuals of at most 0.05 mV referred to bb_out at the Cf release.
+
+5.3 Wells of the Cf switch
+--------------------------
+Three placements of the switch's wells were tried, judged on the
+pseudo-resistor row (pseudor, at most 10 pA at 200 mV) and on the baseline
+drift after release (drift, at most 0.3 mV over 50 ms).
+
+1. Wells on bb_out, each device with its own inm diffusion: 18.7 pA at
+   ff_hot, since the pfet's inm junction conducts beside the
+   pseudo-resistor's when inm is above bb_out and the nfet's when it is
+   below.
+2. Wells on vref, which inm follows within the OTA offset: 9.3 pA, but the
+   inm junctions then conduct to vref, about three times as well as the
+   pseudo-resistor's own junction conducts to bb_out near zero bias. The
+   baseline settles to vref plus about four times the OTA offset instead
+   of one: bb_out moved 1.02 mV in 50 ms at ff_hot, and the receive-state
+   operating point sat 3.7 mV from inm at tt and ss_cold.
+3. Wells on bb_out, the pfet sharing its inm diffusion with the
+   pseudo-resistor: drift 0.13 mV at ff_hot and 0.016 mV at tt, but
+   13.3 pA at 200 mV at ff_hot from the nfet's junction while bb_out is
+   above inm.
+
+The third is kept, and the row pseudo_resistor stands in signoff/pending.
+At 150 mV the nfet's junction carries about 4 pA at ff_hot, which the
+decode margins of section 3 of the design review already include.
+
+5.4 Margin of the 15 mV pattern
+-------------------------------
+Judged against the .noise sigma of 2.63 mV at tt, threshold code 2
+(22 mV) left the 15 mV ones 1.7 mV above the upper trip in the first build,
+under one sigma. Code 1 at 11 mV with hysteresis gave 4.67 sigma to the
+ones and 2.74 sigma to the zeros (chain at tt, 15 mV). Tap 1 was moved to
+13.5 mV, the middle of the eye, and the 15 mV range runs without
+hysteresis, since a bit sampled at its centre must cross the far trip
+point when hysteresis is on: 4.69 and 4.57 sigma (schematic). On the
+extracted core, with the trip ramp starting from zero amplitude, the trips
+read on the ramp carry the comparator delay at a steeper slope, and the
+zeros fell to 4.38 sigma. Without hysteresis the rising and falling trips
+are one point, so the deck now takes their mean, which cancels the delay:
+5.01 and 4.92 sigma.

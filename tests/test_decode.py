@@ -12,7 +12,10 @@ VDD = 1.8
 VTHR = 0.782
 T_START = 30e-6
 T_DONE = 100e-6
+T_RELEASE = 80e-6
 TP = 200e-6
+UPPER_MV = 3.0
+LOWER_MV = -2.0
 
 
 def levels_to_pwl(levels, before, edge=20e-9):
@@ -22,12 +25,23 @@ def levels_to_pwl(levels, before, edge=20e-9):
         start = TP + k * 10e-6
         points += [(start + edge, level), (start + 10e-6, level)]
     points.append((TP + 130e-6, levels[-1]))
-    return pwl(points)
+    return points
+
+
+def ramp_crossings(low_mv, high_mv):
+    """Times at which the trip ramp after the pattern crosses each trip."""
+    rise = (UPPER_MV - low_mv) / (high_mv - low_mv)
+    fall = (high_mv - LOWER_MV) / (high_mv - low_mv)
+    return TP + 130e-6 + rise * 120e-6, TP + 250e-6 + fall * 120e-6
 
 
 def run_deck(tmp_path, data_bits, margins_mv, done_rises=True, cal_step_mv=0.2,
-             idd_ua=4.0):
+             idd_ua=4.0, hyst=1):
+    low_mv, high_mv = -10.0, 20.0
+    t_up, t_down = ramp_crossings(low_mv, high_mv)
     data = levels_to_pwl([VDD * bit for bit in data_bits], 0.0)
+    data += [(TP + 131e-6, 0.0), (t_up, 0.0), (t_up + 20e-9, VDD), (t_down, VDD),
+             (t_down + 20e-9, 0.0)]
     bb_levels = [VTHR + margin * 1e-3 for margin in margins_mv]
     base = VTHR - 22e-3
     bb_points = [(0.0, base), (T_DONE + 1e-6, base), (T_DONE + 2e-6, base + cal_step_mv * 1e-3),
@@ -35,30 +49,48 @@ def run_deck(tmp_path, data_bits, margins_mv, done_rises=True, cal_step_mv=0.2,
     for k, level in enumerate(bb_levels):
         start = TP + k * 10e-6
         bb_points += [(start + 20e-9, level), (start + 10e-6, level)]
+    bb_points += [(TP + 130e-6, VTHR + low_mv * 1e-3), (TP + 250e-6, VTHR + high_mv * 1e-3),
+                  (TP + 370e-6, VTHR + low_mv * 1e-3)]
     done = f"pwl(0 0 {T_DONE} 0 {T_DONE + 20e-9} {VDD})" if done_rises else "0"
     deck = f"""* known-answer case of decode.inc
+.subckt fake_bias tie
+Rn vgb_raw tie 1meg
+.ends fake_bias
+.subckt fake_det tie
+Rn mirror_gate tie 1meg
+.ends fake_det
 .subckt fake_rx bb_src thr_src
 Rb bb_src bb_out 1
 Cb bb_out 0 1f
 Rt thr_src vthr 1
 Ct vthr 0 1f
+Vr vref 0 {VTHR - 22e-3}
+Rg vgb 0 1meg
+Rd ib_det 0 1meg
+Xbias 0 fake_bias
+Xdet 0 fake_det
 .ends fake_rx
 Vbb bb_src 0 pwl({pwl(bb_points)})
 Vthr thr_src 0 {VTHR}
 Xrx bb_src thr_src fake_rx
-Vdata data 0 pwl({data})
+Vdata data 0 pwl({pwl(data)})
 Vdone done 0 {done}
+Vrel sar_settle_cf 0 pwl(0 {VDD} {T_RELEASE} {VDD} {T_RELEASE + 20e-9} 0)
 Vdd vdd 0 {VDD}
 Rload vdd 0 {VDD / (idd_ua * 1e-6):.9g}
 Vp_tp p_tp 0 {TP}
 Vp_start p_start 0 {T_START}
-.tran 100n {TP + 125e-6}
+Vp_thr p_thr 0 3
+Vp_rise p_rise 0 1
+Vp_hyst p_hyst 0 {hyst}
+.tran 100n {TP + 375e-6}
 .include {ROOT / 'benches' / 'decode.inc'}
 .end
 """
     return figures_of(deck, tmp_path / "decode_known.sp",
                       ("bit_errors", "idd_ua", "cal_step_mv", "lowest_one_mv", "highest_zero_mv",
-                       "droop_mv"))
+                       "droop_mv", "release_step_mv", "upper_trip_mv", "lower_trip_mv",
+                       "thr_code"))
 
 
 MARGINS = [-22, -20, 40, -10, 50, 45, -15, -18, 35, 42, -21, -22]
@@ -73,6 +105,21 @@ def test_clean_pattern(tmp_path):
     assert figures["cal_step_mv"] == pytest.approx(0.2, abs=0.01)
     # first one (bit 2) at +40 mV, last one (bit 9) at +42 mV
     assert figures["droop_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["release_step_mv"] == pytest.approx(0.2, abs=0.01)
+    assert figures["thr_code"] == 3
+
+
+def test_trip_points_on_the_ramp(tmp_path):
+    figures, _ = run_deck(tmp_path, SENT, MARGINS)
+    assert figures["upper_trip_mv"] == pytest.approx(UPPER_MV, abs=0.05)
+    assert figures["lower_trip_mv"] == pytest.approx(LOWER_MV, abs=0.05)
+
+
+def test_one_trip_point_without_hysteresis(tmp_path):
+    figures, _ = run_deck(tmp_path, SENT, MARGINS, hyst=0)
+    middle = (UPPER_MV + LOWER_MV) / 2
+    assert figures["upper_trip_mv"] == pytest.approx(middle, abs=0.05)
+    assert figures["lower_trip_mv"] == pytest.approx(middle, abs=0.05)
 
 
 def test_worst_one_and_zero_in_the_other_order(tmp_path):

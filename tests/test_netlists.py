@@ -2,6 +2,8 @@
 # test_netlists.py : device rules of the hand-written cells
 # ==============================================================================
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -77,7 +79,42 @@ def test_rule_catches_a_missing_area(tmp_path):
     assert not re.search(r"\bad=\S+", line)
 
 
-def test_generated_dac_matches_its_generator():
-    result = __import__("subprocess").run(
-        ["python3", str(ROOT / "cells" / "trim_dac.py")], capture_output=True, text=True, check=True)
-    assert result.stdout == (ROOT / "cells" / "trim_dac.spice").read_text()
+# ------------------------------------------------------------------------------
+# Generated unit blocks
+# ------------------------------------------------------------------------------
+GENERATED = ["ota.spice", "trim_dac.spice"]
+
+
+def units(*args):
+    return subprocess.run([sys.executable, str(ROOT / "cells" / "units.py"), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("name", GENERATED)
+def test_generated_units_match_their_generator(name):
+    result = units("--check", ROOT / "cells" / name)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name, prefix, count", [("ota.spice", "Xtail", 9), ("ota.spice", "Xsink", 65),
+                                                 ("trim_dac.spice", "Xref", 8), ("trim_dac.spice", "Xc", 31)])
+def test_generated_unit_counts(name, prefix, count):
+    names = [line.split()[0] for line in instances(ROOT / "cells" / name)]
+    found = [name for name in names if name.startswith(prefix) and re.fullmatch(r"X(tail|sink|ref)\d+|Xc(0|1|2|u1|u2|u3)u\d+", name)]
+    assert len(found) == count
+
+
+def test_generator_finds_a_stale_block(tmp_path):
+    copy = tmp_path / "ota.spice"
+    copy.write_text((ROOT / "cells" / "ota.spice").read_text().replace("Xsink64 ", "Xsink99 "))
+    assert units("--check", copy).returncode == 1
+    assert units(copy).returncode == 0
+    assert "Xsink64 " in copy.read_text() and "Xsink99" not in copy.read_text()
+
+
+def test_generator_refuses_an_open_block(tmp_path):
+    copy = tmp_path / "trim_dac.spice"
+    text = (ROOT / "cells" / "trim_dac.spice").read_text()
+    copy.write_text(text.replace("* end of generated units\n", "", 1))
+    result = units("--check", copy)
+    assert result.returncode != 0 and "no end line" in result.stderr

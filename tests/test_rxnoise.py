@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_rxnoise.py : known answers of the decode margins in sigma
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import rxnoise  # noqa: E402
+
+TRIPS = {"lowest_one_mv": 30.0, "highest_zero_mv": -12.0, "upper_trip_mv": 3.0,
+         "lower_trip_mv": -3.0}
+
+
+def test_margins_of_a_known_eye():
+    found = rxnoise.margins(TRIPS, 3.0)
+    assert found["margin_one_sigma"] == pytest.approx(9.0)
+    assert found["margin_zero_sigma"] == pytest.approx(3.0)
+    assert found["margin_sigma"] == pytest.approx(3.0)
+
+
+def test_least_margin_in_the_other_order():
+    trips = dict(TRIPS, lowest_one_mv=9.0, highest_zero_mv=-30.0)
+    found = rxnoise.margins(trips, 3.0)
+    assert found["margin_one_sigma"] == pytest.approx(2.0)
+    assert found["margin_sigma"] == pytest.approx(2.0)
+
+
+def test_a_one_below_its_trip_gives_a_negative_margin():
+    found = rxnoise.margins(dict(TRIPS, lowest_one_mv=1.0), 2.0)
+    assert found["margin_one_sigma"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("missing", ["lowest_one_mv", "upper_trip_mv", "lower_trip_mv"])
+def test_missing_figure_fails(missing):
+    trips = {name: value for name, value in TRIPS.items() if name != missing}
+    with pytest.raises(rxnoise.MarginError):
+        rxnoise.margins(trips, 3.0)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1.0, float("nan")])
+def test_bad_sigma_fails(sigma):
+    with pytest.raises(rxnoise.MarginError):
+        rxnoise.margins(TRIPS, sigma)
+
+
+def test_figures_keep_the_last_value_and_skip_garbage():
+    text = "a = 1\nb = x\nc = 2 3\na = 4\nnot a figure\n"
+    assert rxnoise.figures(text) == {"a": 4.0, "c": 2.0}
+
+
+def test_header_ends_at_the_cells():
+    deck = "* title\n.param vdd=1.8\n.include cells.spice\nXrx a b rx\n"
+    assert rxnoise.run_header(deck) == "* title\n.param vdd=1.8\n.include cells.spice\n"
+
+
+def test_deck_without_cells_fails():
+    with pytest.raises(rxnoise.MarginError):
+        rxnoise.run_header("* title\nXrx a b rx\n")
+
+
+def test_run_without_logs_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rxnoise.main() == 1
