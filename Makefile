@@ -61,7 +61,7 @@ chain: rtl
 	@grep -h '^decoded bits' $(CHAIN)/run.log
 	@mkdir -p doc/plots
 	$(PYTHON) scripts/plot_chain.py $(CHAIN)/chain_wave.txt doc/plots/chain_tt.png \
-	    "chain, tt, 30 mV peak, schematic"
+	    "chain, tt, 30 mV peak, extracted core"
 
 sizing:
 	$(PYTHON) design/sizing.py

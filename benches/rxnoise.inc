@@ -2,8 +2,13 @@
 * rxnoise.inc : receive-state .noise at the comparator input
 * ==============================================================================
 * Included by benches/rxnoise.py after the models and cells of a chain run
-* and a thr_code parameter. The state is that of reception: trim 16, cal and
-* every settle pin low, hysteresis on, no carrier behind 1 kOhm.
+* and the parameters thr_code and hold. The state is that of reception:
+* trim 16, cal low, hysteresis on, no carrier behind 1 kOhm, and every settle
+* pin low. With hold = 1 the settle pins are high instead, so the baseband is
+* a follower and the operating point is found directly; rxnoise.py runs that
+* first and sets its bb_out and inm as .nodeset of the receive state, whose
+* pseudo-resistor nodes otherwise let ngspice fall back to a transient
+* operating point that can land with bb_out at a rail.
 Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
 Vhigh high_src 0 {vdd}
@@ -19,7 +24,8 @@ Rt3   low_src  trim3   1k
 Rt2   low_src  trim2   1k
 Rt1   low_src  trim1   1k
 Rt0   low_src  trim0   1k
-Rset  low_src  settle  1k
+Vset  set_src  0 {hold ? vdd : 0}
+Rset  set_src  settle  1k
 Vrf   rf_src 0 dc 0 ac 1
 Rrf   rf_src rf_in 1k
 Xrx   vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0
@@ -28,6 +34,15 @@ Cdata data 0 5f
 
 .control
 set num_threads=1
+op
+let state_bb_mv = (v(xrx.bb_out) - v(xrx.vref))*1000
+let state_inm_mv = (v(xrx.inm) - v(xrx.vref))*1000
+let state_bb_v = v(xrx.bb_out)
+let state_inm_v = v(xrx.inm)
+echo "state_bb_mv = $&state_bb_mv"
+echo "state_inm_mv = $&state_inm_mv"
+echo "state_bb_v = $&state_bb_v"
+echo "state_inm_v = $&state_inm_v"
 noise v(xrx.bb_out,xrx.vthr) vrf dec 20 10 300k
 let noise_sigma_mv = onoise_total*1000
 echo "noise_sigma_mv = $&noise_sigma_mv"

@@ -39,10 +39,14 @@ Rmid2   mid   0   10Meg
 * ------------------------------------------------------------------------------
 * Inverting stage around the core's OTA
 * ------------------------------------------------------------------------------
-* bb_out = 2 vref - vsrc. The source is centred from the operating point so
-* that bb_out - vthr sweeps -67 mV to +73 mV and back at 1.5 mV/us in each
-* code period, wide enough for the end codes of a mismatch sample.
-Vsrc    src   0   PULSE({2*vr-vt+0.067} {2*vr-vt-0.073} 0 {period/2-10n} {period/2-10n} 20n {period})
+* bb_out = 2 vinp - vsrc, where vinp is vref plus the OTA's offset. The
+* source is centred from the operating point, by vref and vthr and then by
+* bb_out itself, so that bb_out - vthr sweeps -67 mV to +73 mV and back at
+* 1.5 mV/us in each code period, wide enough for the end codes of a mismatch
+* sample. Without the second step a sample's OTA offset, doubled by the
+* stage, moved the whole sweep by up to 25 mV.
+.param vc = 0
+Vsrc    src   0   PULSE({2*vr-vt+0.067+vc} {2*vr-vt-0.073+vc} 0 {period/2-10n} {period/2-10n} 20n {period})
 Rin     src   inm 1Meg
 Rf      inm   bb_out 1Meg
 
@@ -85,6 +89,10 @@ let vr_op = v(vref)
 let vt_op = v(vthr)
 alterparam vr = $&vr_op
 alterparam vt = $&vt_op
+reset
+op
+let vc_op = v(bb_out) - v(vthr) + 0.067
+alterparam vc = $&vc_op
 reset
 
 tran 0.2u 6.08m

@@ -65,3 +65,35 @@ def test_deck_without_cells_fails():
 def test_run_without_logs_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert rxnoise.main() == 1
+
+
+STATE = {"state_bb_mv": -1.2, "state_inm_mv": -1.3, "state_bb_v": 0.76, "state_inm_v": 0.76,
+         "noise_sigma_mv": 2.6}
+
+
+def test_receive_state_passes():
+    assert rxnoise.check_state(dict(STATE))["noise_sigma_mv"] == pytest.approx(2.6)
+
+
+def test_operating_point_at_a_rail_fails():
+    # as seen once at ss_cold: a transient operating point with bb_out at 0.13 V
+    with pytest.raises(rxnoise.MarginError):
+        rxnoise.check_state(dict(STATE, state_bb_mv=-647.0))
+
+
+def test_state_without_operating_point_fails():
+    found = {name: value for name, value in STATE.items() if name != "state_inm_mv"}
+    with pytest.raises(rxnoise.MarginError):
+        rxnoise.check_state(found)
+
+
+def test_receive_deck_sets_the_follower_point():
+    deck = rxnoise.noise_deck("* h\n", Path("/r"), 3, 0, {"xrx.bb_out": 0.79, "xrx.inm": 0.7905})
+    assert ".param hold = 0\n" in deck
+    assert ".nodeset v(xrx.bb_out)=0.79 v(xrx.inm)=0.7905\n" in deck
+    assert deck.endswith(".include /r/benches/rxnoise.inc\n.end\n")
+
+
+def test_follower_deck_has_no_nodeset():
+    deck = rxnoise.noise_deck("* h\n", Path("/r"), 1, 1)
+    assert ".param hold = 1\n" in deck and ".nodeset" not in deck
