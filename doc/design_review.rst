@@ -3,10 +3,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began,
-and a second review of the plan followed. Each row below is a case that held,
-with its severity, the fix that is now in the design and the test or run
-that covers it. Results are schematic simulations from the runs named in
-section 3; a result marked pending stands in signoff/pending with its
+and a second review of the plan followed; the first build was then reviewed
+from a supply ramp (section 3). Each row below is a case that held, with its
+severity, the fix that is now in the design and the test or run that covers
+it. Results come from the runs named in section 4, with the core extracted
+from its layout and the other cells from their schematics unless a result
+says otherwise; a result marked pending stands in signoff/pending with its
 figure.
 
 1 First review
@@ -31,7 +33,7 @@ The table lists the ten cases of the first review.
      - C_hold of 2.33 pF MIM on det_out, follower at 0.5 uA, step budgeted
        with the law and the hold loss.
      - detlaw, step against the law at 30 and 15 mV with the real baseband
-       as load (row detector_step, at most 10 %). Result: met, 2.7 to 6.3 % over the three corners (step 3.40 mV at 30 mV at tt).
+       as load (row detector_step, at most 10 %). Result: met, 2.8 to 6.5 % over the three corners (step 3.40 mV at 30 mV at tt).
    * - R2
      - A switch on the detector gate left charge at release and a trimmed-in
        offset of about 8.5 mV.
@@ -39,7 +41,7 @@ The table lists the ten cases of the first review.
      - Gate biased from vgb through 100 kOhm of res_high_po, cal shorts
        rf_in on the pad side of C_ac, no switch on the gate.
      - chain, cal_step_mv (bb_out 10 us after done against before start,
-       row cal_step, at most 0.5 mV). Result: met, 0.21 to 0.31 mV over the three corners.
+       row cal_step, at most 0.5 mV). Result: met, 0.055 to 0.185 mV over the three corners.
    * - R3
      - ngspice's gmin of 1e-12 S swamps the pseudo-resistor nodes and moves
        bb_out by tens of mV at ss_cold.
@@ -48,15 +50,17 @@ The table lists the ten cases of the first review.
        in an n-well tied to bb_out.
      - opgmin at ss_cold and ff_hot, gmin 1e-15 against 1e-16 (rows
        gmin_inm and gmin_bb, at most 0.1 mV, row baseline, at most 3 mV).
-       Result: gmin_inm met (under 0.001 mV), baseline met (1.87 mV at most), gmin_bb 0.13 mV at ss_cold, pending.
+       Result: gmin_inm met (under 0.0001 mV), baseline met (1.67 mV at most), gmin_bb met (0.045 mV at ss_cold). At the cold crossings ff_cold_hv and ss_passlow gmin_bb is 0.146 and 0.138 mV (make crossings, pending).
    * - R4
      - One comparator sample a bit leaves 23 to 35 % of parts above 1.5 mV
        in silicon, which the noiseless transient cannot show.
      - serious
-     - Each bit is the majority of SAMPLES = 255 comparator samples, sized
-       in design/sizing.py from the cal-state noise and the widest step.
+     - Each bit is the majority of SAMPLES comparator samples, sized in
+       design/sizing.py from the cal-state noise and the widest step. With
+       the search on the follower (case V1) the cal-state noise is 0.127 mV
+       and SAMPLES = 19.
      - sarbench, 1000 searches around a comparator with the .noise sigma,
-       white and correlated (row trim_decision, at most 1 %). Result: 7.5 % with the cal-state noise of bbnoise, pending.
+       white and correlated (row trim_decision, at most 1 %). Result: met, 0 % of 1000 searches above 1.5 mV with the cal-state noise of the follower state (worst residual 1.35 mV).
    * - R5
      - The carrier envelope only raises bb_out, so a trip point below the
        baseline cannot be measured and code 0 cannot be reached.
@@ -67,7 +71,7 @@ The table lists the ten cases of the first review.
        and core through a resistive inverting stage, both ways.
      - trim, 20 seeds (rows offset_trimmed and offset_untrimmed); known
        answers of the measurement with both signs in tests/test_offset.py.
-       Result: 20 of 20 samples complete, offset after trim 1.09 mV at most (met), before trim 0.59 to 18.0 mV; the known-answer tests pass.
+       Result: 20 of 20 samples complete, offset after trim (after the Cf release) 1.11 mV at most (met), before trim 0.006 to 29.5 mV; the known-answer tests pass. The 100 samples of make mismatch are in doc/results/mismatch.rst.
    * - R6
      - Binary DAC cells switch 31 units at the mid-scale carry, so a
        20-seed run passes or fails by luck.
@@ -75,35 +79,35 @@ The table lists the ten cases of the first review.
      - Bits 3 and 4 drive three unary cells of 8 units, units of 24 um2,
        every unit its own instance.
      - trimrange, trip at all 32 codes, widest step at the corners and over
-       20 mismatch samples (row trim_widest_step). Result: widest step 2.52 mV at tt, 2.99 mV at ff_hot, 2.56 to 3.27 mV over 20 samples at tt (reported).
+       20 mismatch samples (row trim_widest_step). Result: widest step 2.55 mV at tt, 2.98 mV at ff_hot, 2.54 to 3.44 mV over 19 of 20 samples at tt (reported); sample 6 gave no value, as the sweep sat off centre (doc/failures.rst 3.8), and with the centred sweep samples 1 to 6 gave 2.61 to 3.19 mV.
    * - R7
      - A reset that leaves code 0 or 31, or a partial code, sticks data or
        loses the 15 mV pattern.
      - moderate
      - Reset sets trim = 16, cal = 1 and done = 0 (cal high at reset
-       follows case S2 below).
+       follows case S2 below), and closes every settle switch (case B1).
      - sarreset (reset values and unknowns at every phase of a search),
-       sarbench (reset in mid-search, then a full search). Result: sarreset 0 unknown outputs and 0 wrong reset values, sarbench 0 failures.
+       sarbench (reset in mid-search, then a full search). Result: sarreset 0 unknown outputs and 0 wrong reset values over 67,549 checks, the settle outputs among them; sarbench 0 failures.
    * - R8
      - A ladder tap of about 4 MOhm put 11 mV rms of vref noise on the
        comparator.
      - moderate
      - vref on a diode-connected nfet foot with 11.6 pF of MIM.
      - bbnoise, .noise estimate of bb_out - vthr to 300 kHz and the vref
-       share (rows noise and noise_vref). Result: 2.62 mV at tt (pending), vref share 0.24 mV (met).
+       share (rows noise and noise_vref). Result: 2.63 mV at tt (pending), vref share 0.24 mV (met).
    * - R9
      - The pseudo-resistor's sinh law gives 3 mV of droop a one and a
        ratcheting baseline.
      - moderate
      - Symmetric series pair of pfets, at most 10 pA at 200 mV.
      - pseudor at every corner (row pseudo_resistor), chain droop_mv.
-       Result: 9.3 pA at ff_hot at most (met). The first one sits 5.3, 7.7 and 3.7 mV below the last one at tt, ss_cold and ff_hot, because a lone one is still settling at its centre, and the baseline at ss_cold is 0.12 mV lower after the pattern than before it. The rise reported earlier was solver error (doc/failures.rst, 1.8).
+       Result: 13.3 pA at ff_hot (pending), since the Cf switch of case B1 adds its junction on inm (doc/failures.rst 5.3); 0.26 pA at tt. The first one sits 5.3, 7.9 and 3.3 mV below the last one at tt, ss_cold and ff_hot, because a lone one is still settling at its centre. The rise reported earlier was solver error (doc/failures.rst, 1.8).
    * - R10
      - The current table left out vgb, the vref source, crossover current
        and the logic.
      - minor
      - Added to the budget; idd_ua excludes trim_sar.
-     - biascur, the current of every branch at tt. Result: 5.46 uA in all at tt (reported).
+     - biascur, the current of every branch at tt. Result: 5.53 uA in all at tt (reported), 5.55 uA while receiving (chain).
 
 2 Second review
 ===============
@@ -128,7 +132,7 @@ Three further cases were found by reading the plan.
        and the zero after a one budgeted with noise and comparator delay in
        design/sizing.py.
      - chain prints highest_zero_mv at every corner (row zero_after_one);
-       sizing prints zero_margin_mv. Result: highest zero 17.6, 17.7 and 15.4 mV below vthr at tt, ss_cold and ff_hot, and no bit error at any corner. The budget gives a 2.2 sigma margin for a zero after a one with 2.59 mV of noise.
+       sizing prints zero_margin_mv. Result: at threshold code 3 the highest zero sits 39.1, 41.0 and 35.1 mV below vthr at tt, ss_cold and ff_hot, 10.99 sigma from the lower trip at ff_hot at the least (case B3), and no bit error at any corner. The budget of design/sizing.py is still worked at the 22 mV threshold of code 2 and gives 2.2 sigma there.
    * - S2
      - A carrier present while the baseline settles drives the search to
        its end code once cal shorts rf_in.
@@ -137,27 +141,157 @@ Three further cases were found by reading the plan.
        settles with rf_in shorted.
      - sarreset checks cal = 1 at reset; chainon runs the pattern with a
        carrier from power-up through the first 300 us of the search (row
-       decode_carrier_at_powerup). Result: cal = 1 at reset checked by sarreset; chainon decodes with 0 bit errors at tt. A carrier through the whole search is not simulated (pending).
+       decode_carrier_at_powerup). Result: cal = 1 at reset checked by sarreset; chainon decodes with 0 bit errors at tt, 12.8 sigma. A carrier through the whole settle sequence is not simulated (pending).
    * - S3
      - Fifteen samples a bit cannot hold 1.5 mV at 2 mV of noise: about
        8 % of trims end beyond it.
      - serious
-     - SAMPLES raised to 255.
-     - sarbench with SAMPLES = 15 at 2 mV gave 6.6 % (scratch run), with
-       255 it is the R4 row above. Result: SAMPLES = 255; the estimate with the measured noise stays above 1 % (R4, pending).
+     - SAMPLES raised to 255, then set to 19 once the search ran on the
+       follower (case V1), whose noise at the comparator is 0.127 mV.
+     - sarbench with SAMPLES = 15 at 2 mV gave 6.6 % (scratch run); with
+       19 at the follower's noise it is the R4 row above. Result: SAMPLES = 19, trim_decision 0 % (R4, met).
 
-3 Runs
+3 Review of the first build
+===========================
+
+The first build was run from a supply ramp and with inputs above the
+specified amplitude, its decode margins were read against the .noise
+estimate, and the settle phase that followed was reviewed by reading. Each
+row below is a case of that review with the fix now in the design and the
+test or run that covers it. Results are from the runs named in section 4,
+on the extracted core unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - B1
+     - From a supply ramp with trim_sar in reset, bb_out was still far from
+       vref 3 ms later (101 mV above at tt, 336 mV below at ss_cold, at the
+       top rail at ff_hot) and vgb was still falling, because vgb, the
+       detector's mirror gate and Cf are held only by pseudo-resistors. A
+       power-up followed by the search and the pattern did not decode at tt
+       and ss_cold.
+     - serious
+     - Settle phase: reset closes a switch across the vgb filter, one
+       across the mirror-gate filter and one across Cf, and switches extra
+       compensation into the OTA. trim_sar opens the bias switches
+       25 clocks after start, waits 200 clocks (SETTLE), runs the search
+       with Cf shorted, opens Cf 20 clocks after cal falls and removes the
+       extra compensation 2 clocks later, when done rises. Every switch is
+       a kit device with its well or isolated p-well on its partner node.
+     - powerup, supply and ibias from 0 V in 20 us with no operating point
+       (uic), host sequence, search, pattern at 30 mV, every corner (rows
+       decode_powerup and margin_powerup, own). Result: 0 bit errors at every corner, margins 11.1 sigma (ff_hot) to 13.2 sigma, from a ramp with no operating point; the sequence ends 3.55 ms after start.
+   * - B2
+     - A burst far above 30 mV rails bb_out, and the charge left on Cf
+       bleeds off through picoamperes, so later zeros read as ones.
+     - serious
+     - Input range rated by an amplitude sweep; the recovery is the host
+       sequence: rst_n low, then start, which closes every settle switch
+       and repeats the search.
+     - make range, chain at 30 to 500 mV at tt, ss_cold and ff_hot
+       (doc/results/range.rst); recover, a 1 V peak burst of 20 us, the
+       recovery sequence and the pattern at 30 mV at every corner (row
+       decode_after_overload, own). Result: tt and ff_hot decode with zero bit errors from 30 to 500 mV, ss_cold only to 30 mV: at 60 mV a lone zero is lost, as data falls 0.32 us after the bit centre (doc/failures.rst 7.1, pending). recover gives 0 bit errors at every corner after a 1 V burst that left bb_out 286 to 500 mV below vref, with margins of 10.9 to 13.2 sigma.
+   * - B3
+     - At 15 mV at tt a lone one reached 1.7 mV above the upper trip point
+       against 2.62 mV rms of noise, while the noiseless transient showed
+       no error.
+     - serious
+     - Every decode run prints the margin of its worst one and its worst
+       zero in sigma of the .noise estimate of the receive state at its own
+       corner (benches/rxnoise.py, within the same bench). Threshold
+       code 3 (44 mV) with hysteresis above 20 mV peak, code 1 without
+       hysteresis below, tap 1 moved to 13.5 mV (doc/failures.rst 5.4).
+     - chain at 30 mV at every corner (row margin_30mv, at least 6, own)
+       and at 15 mV at tt (row margin_15mv, at least 4.5, own); powerup,
+       recover and chainon print the same. Result: at 30 mV 0 bit errors and 11.0 to 13.1 sigma over the three corners (ff_hot least), at 15 mV at tt 4.92 sigma (met). On the schematic (make schematic) 11.4 to 14.4 sigma at 30 mV and 4.68 sigma at 15 mV.
+   * - B4
+     - The 20 trim samples took about 12 minutes each, and with the
+       extracted and schematic runs of the drawn core CI passed 30 minutes.
+     - moderate
+     - The majority vote went from 255 to 19 samples a bit once the search
+       ran on the follower, whose noise at the comparator is 0.13 mV
+       (sizing in design/sizing.py), and trim and chain run the product's
+       count. A build with fewer samples would shorten only the 105 search
+       clocks of the 355 of a sequence, and was not made.
+     - CI time, stated at each landing. Result: make test on commit 0e9aab3 used 317 CPU minutes, at least 40 minutes on 8 cores, of which the 20 trim samples take over half: over 30 minutes, pending (ci_time).
+   * - V1
+     - A Cf switch opened before the search leaves a release step that
+       decays over 60 ms while the bits are decided, so part of it is
+       trimmed in and then vanishes.
+     - serious
+     - The search runs with Cf shorted and Cf opens after the last bit.
+       The switch is a transmission gate (nfet W=0.42, pfet W=1.4) whose
+       pfet width matches the overlap charge of the two devices, driven by
+       slow edges (doc/failures.rst 5.2).
+     - trim measures the offset after the Cf release (row offset_trimmed);
+       powerup prints the release step (row release_step, at most 0.3 mV,
+       own); drift follows bb_out for 50 ms after the release at tt and
+       ff_hot (row baseline_drift, at most 0.3 mV, own). Result: offset after trim 1.11 mV at most over 20 samples (met), release step 0.05 to 0.18 mV (met), drift over 50 ms 0.035 mV at tt and 0.126 mV at ff_hot (met).
+   * - V2
+     - With one edge for every switch the vgb and mirror-gate kicks land
+       after Cf has opened, and the criteria were stated on the held nodes
+       instead of bb_out.
+     - serious
+     - The bias switches open first, 200 clocks before the first bit, with
+       slow edges from starved inverters on a bias branch of their own
+       (doc/failures.rst 5.1), and a pfet dummy on the complementary edge
+       beside each switch returns its overlap charge. Each criterion is stated at bb_out: vgb referred by the
+       closed-loop gain and detector slope (37), the mirror gate by 13.
+     - powerup prints the residual of vgb and of the mirror gate referred
+       to bb_out at the Cf release (rows residual_vgb and residual_mirror,
+       at most 0.1 mV, own). Result: vgb 0.004 to 0.033 mV and mirror gate 0.020 to 0.057 mV at bb_out over the three corners (met).
+   * - V3
+     - Switch junctions to a rail on a pseudo-resistor node leak femto-
+       amperes that do not cancel over corners, and ngspice's gmin adds to
+       them, moving bb_out by millivolts over seconds.
+     - serious
+     - The vgb switch sits in an isolated p-well on vgb_raw with its pfet
+       dummy in an n-well on vgb_raw, the mirror-gate switch in a p-well on
+       ib_det, and the Cf gate's wells on bb_out with the pfet sharing its
+       inm diffusion with the pseudo-resistor (doc/failures.rst 5.3).
+     - drift at tt and ff_hot (row baseline_drift); opgmin at ss_cold and
+       ff_hot with the switches in place (rows gmin_inm, gmin_bb, own);
+       pseudor (row pseudo_resistor). Result: drift as in V1 (met); gmin_inm under 0.0001 mV and gmin_bb 0.045 mV at ss_cold (met); pseudo_resistor 13.3 pA at ff_hot against 10 pA (pending, doc/failures.rst 5.3).
+   * - V4
+     - No tap of the first ladder gave 4.5 sigma at 15 mV with 2.62 mV of
+       noise, and code 2 gave only about 4.5 sigma to the ff_hot zeros at
+       30 mV.
+     - serious
+     - Each decode row runs at the code of its input range: code 3 at
+       30 mV and above, code 1 at 13.5 mV without hysteresis at 15 mV.
+     - The margins of B3. Result: code 3 at 30 mV gives 11.0 sigma at the least (ff_hot), code 1 at 15 mV gives 4.92 sigma at tt; both rows met.
+   * - V5
+     - With Cf shorted the OTA drives Cin in series with C_hold, about
+       1.6 pF, and the non-dominant pole falls to about 0.43 GBW.
+     - serious
+     - During settle a 0.5 pF MIM (15.8 by 15.8 um) is switched across
+       Cc by a pfet on the first-stage output, drawn with the core.
+     - loopsettle, Tian probe at the OTA output in the settle state at
+       every corner (row settle_phase_margin, at least 55 deg, own).
+       Result: 71.8 to 84.0 degrees over the three corners (met), and 69.3 to 81.8 degrees at the seven crossings (make crossings).
+
+4 Runs
 ======
 
-The results of R2, R5, R9 and S1 and of S2's chainon come from ``signoff
-sim`` runs of chain at tt, ss_cold and ff_hot, of chainon at tt and of trim
-at tt on commit dde0942 on 2026-12-25, after those decks moved to reltol
-1e-4. The other results come from one run of ``signoff run
-signoff/wurx.toml`` on commit f3bbd56 on 2026-12-25, and the circuits and
-decks behind them have not changed since. Both are schematic netlists with
-junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold
+Unless a result names another run, it comes from one run of ``signoff run
+signoff/wurx.toml`` (in ``make test``) on commit 0e9aab3 on 2026-12-25,
+where the core cell is simulated from the netlist extracted from
+build/gds/core.gds and bias, detector and baseband from their schematics
+with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low).
-The SAMPLES = 15 figure of S3 comes from a scratch build of sarbench that is
-not part of the project. The crossings of the specification (ss at 70 C, ff
-at 1.62 V, sf and fs) were run only for single blocks in scratch decks while
-designing, not for the chain.
+The schematic figures of B3 come from ``make schematic`` (``signoff
+sim signoff/wurx.toml chain --schematic``) in the same ``make test``, and
+its ss_cold margin from the noise run of doc/failures.rst 5.5 on that run's
+folder. The crossings come from ``make crossings``, the 100 mismatch samples
+from ``make mismatch`` and the input range from ``make range``, each on
+commit 0e9aab3 and each with its table in doc/results/. The SAMPLES = 15
+figure of S3 comes from a scratch build of sarbench that is not part of the
+project.

@@ -3,9 +3,12 @@ Design attempts that missed
 ==========================
 
 Each entry is a design attempt that missed a limit or a target, with its
-cause and the fix that followed. Figures are schematic simulations at the
-corner named, from ``signoff sim`` runs of the bench named, unless the entry
-says that a scratch deck was used.
+cause and the fix that followed. Figures come from ``signoff sim`` runs of
+the bench named at the corner named, unless the entry says that a scratch
+deck was used. In sections 1 to 4 they are schematic simulations; from
+section 5 on, a run that holds the core simulates it extracted from its
+layout, and the other cells from their schematics, unless the entry says
+schematic.
 
 1 Detector
 ==========
@@ -223,6 +226,17 @@ A PULSE with zero width held the ramp at its top, and a sweep of +/-42 mV
 found no crossing in 9 of 20 scratch mismatch samples. The ramp now has a
 20 ns width and sweeps -67 to +73 mV.
 
+3.8 trimrange sweep off centre
+------------------------------
+The sweep was centred on vref and vthr from the operating point, but the
+inverting stage doubles the OTA's offset onto bb_out. In mismatch sample 6
+at tt (``signoff run signoff/wurx.toml`` on commit 0e9aab3) bb_out - vthr
+swept -92 to +47 mV instead of -67 to +73 mV, and codes 29 to 31, whose
+trips lie near +50 mV, gave no crossing, so the run gave no widest step. A
+second operating point now moves the source by bb_out - vthr itself. The
+same sample then gave every code (widest step 3.19 mV), and the nominal
+run at tt moved by 0.03 mV in range and 0.1 mV in widest step.
+
 4 Trim search
 =============
 
@@ -312,3 +326,74 @@ read on the ramp carry the comparator delay at a steeper slope, and the
 zeros fell to 4.38 sigma. Without hysteresis the rising and falling trips
 are one point, so the deck now takes their mean, which cancels the delay:
 5.01 and 4.92 sigma.
+
+5.5 Operating point of the receive-state noise run
+--------------------------------------------------
+The margins in sigma take the .noise estimate of the receive state from a
+separate ngspice run, whose operating point ngspice finds only by falling
+back to a transient operating point, since Cf is open and inm is held by the
+pseudo-resistor alone. On the schematic at ss_cold (``make schematic`` on
+commit 0e9aab3) that point had bb_out at 0.13 V, 650 mV below inm, and gave
+1.23 mV of noise and a margin of 29.5 sigma, against 2.55 mV on the
+extracted core. The noise run now first finds the follower state's
+operating point (settle pins high), whose bb_out and inm become the
+.nodeset of the receive state, and fails unless bb_out lies within 10 mV of
+inm. The same run then gave 2.52 mV and 14.4 sigma, and the other chain runs
+of that commit kept their figures.
+
+6 Corner crossings
+==================
+
+The rows below were missed by ``make crossings`` on commit 0e9aab3 (doc/results/crossings.rst)
+and are not mended; each stands in signoff/pending.
+
+6.1 gmin agreement at the cold crossings
+----------------------------------------
+bb_out at gmin 1e-15 and 1e-16 differed by 0.146 mV at ff_cold_hv and
+0.138 mV at ss_passlow against 0.1 mV, while the three corners of the
+specification gave 0.045 mV at most (ss_cold). Both are cold corners, where
+the pseudo-resistor carries about 1e-22 A near zero bias and the figure is
+set by where the solver stops, as in 2.7. No change to the circuit was
+tried.
+
+6.2 Pseudo-resistor at the hot crossings
+----------------------------------------
+13.3 pA at 200 mV at ss_hot_lv, ff_hot_lv and ff_passhigh against 10 pA,
+the same figure and cause as at ff_hot (5.3): the nfet of the Cf switch
+conducts from inm to its well on bb_out at 70 C whatever the process.
+
+6.3 OTA second pole at ss_passlow
+---------------------------------
+The second pole fell to 2.03 GBW at ss_passlow (ss transistors, 1.62 V,
+0 C, capacitors low) against 2.2, with 58.8 degrees of open-loop phase
+margin into 0.25 pF. The low MIM corner cuts Cc and so raises the GBW to
+5.9 MHz, while the load of the bench, an ideal capacitor, does not move. The baseband loop at
+the same corner keeps 109.8 degrees and the settle-state loop 81.8 degrees
+(loop and loopsettle in the same run), so the receiver stays stable there.
+A larger Cc would lower the GBW at ff_passhigh, already 3.7 MHz, and was
+not tried.
+
+7 Input range
+=============
+
+7.1 Zeros after strong ones
+---------------------------
+The input range was aimed at ten times 30 mV. ``make range`` on commit
+0e9aab3 (doc/results/range.rst) lost one bit at ss_cold at 60 mV: the lone
+zero between the first two ones read as a one. The ones drive bb_out to
+about 440 mV above vthr, near the top of the OTA's swing, and after the
+carrier stops bb_out falls back through the closed loop (about 1 us) and
+the comparator follows with its delay (1.1 us for a falling edge at
+ss_cold, cmptrip). data fell 5.32 us into the zero, after the bit centre at
+5 us; at tt it fell at 4.58 us and at ff_hot at 3.38 us, so the lone zero
+at 60 mV has under half a microsecond to spare at tt. From 100 mV on, the
+carrier's end kicks bb_out 500 to 800 mV below vthr and data falls within
+1.7 us, and every run from 100 to 500 mV decoded at every corner. The
+sweep's rule (zero bit errors up to the amplitude) therefore rates the
+input only to 30 mV, set by ss_cold. The margins in sigma do not show
+this, as they weigh amplitude at the bit centre and not the time at which
+data changes; above 60 mV they are understated besides, since the trips
+are read on a steep ramp (doc/results/range.rst, section 2). No change was
+tried; the levers are a clamp on the upward swing of bb_out, so that a one
+ends closer to the trip points, and a faster recovery of the baseband. The
+input range stands in signoff/pending.

@@ -7,9 +7,11 @@ that the host's logic can match an 8-bit wake pattern. It runs from 1.62 V to
 1.98 V between 0 C and 70 C, takes a 100 nA reference current and a 100 kHz
 sampling clock from the host, and draws about 5.5 uA while receiving.
 
-This is a first cut: every block is a hand-written transistor netlist,
-simulated as a schematic with junction areas and estimated wire loads. The
-drawn core, the Verilog-A model and the routed trim logic come later.
+Every block is a hand-written transistor netlist. The core (OTA, comparator
+and trim DAC) is drawn by layout/core.py and simulated from its extracted
+netlist; bias, detector and baseband are simulated as schematics with
+junction areas and estimated wire loads. The Verilog-A model, the trim logic
+through the kit's flow and the datasheet come later.
 
 ## 1 Block diagram
 
@@ -21,83 +23,173 @@ Miller OTA amplifies that step, a continuous-time hysteresis comparator with a
 in SystemVerilog sets the trim code with rf_in shorted.
 
 ```
-          C_ac           R_g to vgb          Cf || pseudo-R
+          C_ac           R_g to vgb          Cf || pseudo-R || Cf switch
  rf_in ---||---+--- gate --[PMOS follower]-- det_out --Cin--+--[OTA]--+-- bb_out --[comparator + trim DAC]-- data
   (1 kOhm  [cal short                          |            |   vref  |                ^  inn = vthr
    source)  to vss]                          C_hold         +---------'                |
                                                                       trim[4:0], cal, hyst_en, thr[1:0]
- ibias --[bias: mirrors, vref foot and vthr ladder (res_high_po), vgb, filters]          |
+ ibias --[bias: mirrors, vref foot and vthr ladder (res_high_po), vgb, filters,         |
+          settle switches and their slow drivers]                                       |
  clk, rst_n, start ------------------------------------------------------ [trim_sar] --+--> done
+                                                      settle_bias, settle_cf, settle_cc
 ```
 
-## 2 Results
+## 2 Start-up and recovery
 
-Every figure below is a schematic simulation (transistors with junction
-areas and estimated wire loads, no extracted layout). The decode, supply,
-cal-step and offset rows come from `signoff sim` runs of chain at tt,
-ss_cold and ff_hot and of trim at tt on commit dde0942, 2026-12-25, and the
-other rows from one run of `signoff run signoff/wurx.toml` on commit
-f3bbd56, 2026-12-25, whose circuits and decks have not changed since.
-Section 3 of doc/design_review.rst names the same runs. Nothing here is from
-the model or from an extracted layout yet. The worst value over the corners
-asked for is given.
+vgb, the detector's mirror gate and the baseband's inverting node are held
+by pseudo-resistors of picoamperes, so nothing settles by itself after a
+power-up or an overload. The host holds rst_n low while the supply and ibias
+come up (the powerup bench holds it for 500 us after a 20 us ramp), and
+pulses start once rst_n is high. trim_sar's reset closes a
+switch across the vgb filter, one across the mirror-gate filter and one
+across Cf, switches extra compensation into the OTA, and holds cal high with
+rf_in shorted. After start the bias switches open (25 clocks), the held
+nodes settle for 200 clocks, the search runs on the baseband as a follower
+(5 bits of 21 clocks, the majority of 19 comparator samples each), cal falls,
+Cf opens 20 clocks later and the extra compensation leaves 2 clocks after
+that, when done rises: 3.55 ms after start at 100 kHz (chain, search_ms).
+The receiver is then listening.
 
-| Row | Limit | Result | Corners | Status |
-|---|---|---|---|---|
-| Bit errors, 30 mV peak | 0 | 0 | tt, ss_cold, ff_hot | met |
-| Bit errors, 15 mV peak | 0 | 0 | tt | met |
-| Supply current while receiving | 10 uA | 5.46 uA | tt | met |
-| Supply current, stretch | 5 uA | 5.46 uA | tt | missed (stretch) |
-| Bit errors, 5 mV peak, stretch | 0 | 5 | tt | missed (stretch) |
-| Loop phase margin | 55 deg min | 111.9 deg | all three | met |
-| Offset after trim, 20 mismatch samples | 1.5 mV | 1.09 mV | tt | met |
-| Offset before trim, 20 samples | reported | 0.59 to 18.0 mV | tt | reported |
-| Trim range down and up | 24 mV min | 32.3 and 30.4 mV | all three | met |
-| Detector step against the law | 10 % | 6.3 % | all three | met |
-| cal step on bb_out | 0.5 mV | 0.31 mV | all three | met |
-| Noise at the comparator input, .noise estimate | 2.0 mV | 2.62 mV | tt | pending |
-| Searches above 1.5 mV with that noise, estimate | 1 % | 7.5 % | logic bench | pending |
-| gmin agreement of bb_out | 0.1 mV | 0.13 mV | ss_cold, ff_hot | pending |
-| Pseudo-resistor current at 200 mV | 10 pA | 9.3 pA | all three | met |
-| OTA gm2/gm1 and second pole over GBW | 10 and 2.2 min | 11.0 and 2.34 | all three | met |
-| OTA GBW | reported | 4.62 to 4.78 MHz | all three | reported |
-| Model step, trim logic routing and slack | see limits | not built | | pending |
+The sweep of section 3 rates the input to 30 mV peak only: at ss_cold a
+60 mV carrier loses a lone zero after a one, while every run from 100 to
+500 mV decodes at every corner (doc/failures.rst 7.1). A burst far above the
+pattern rails bb_out and leaves charge on Cf that bleeds off over seconds,
+so later zeros can read as ones. The recovery is the same sequence: rst_n
+low (20 us in the recover bench), then start; after a 1 V burst it decodes
+the pattern at every corner (recover).
+
+## 3 Results
+
+Each figure below is the worst over the corners named, from the run named in
+its row. tt is 1.8 V and 27 C; ss_cold 1.62 V, 0 C, resistors and capacitors
+high; ff_hot 1.98 V, 70 C, resistors and capacitors low. "Extracted" means
+the core cell is simulated from the netlist that `signoff run` extracts from
+build/gds/core.gds, with bias, detector and baseband from their schematics;
+"schematic" means every cell from its schematic. Nothing here comes from the
+model, which is not built yet. The runs are:
+
+- run A: `signoff run signoff/wurx.toml` in `make test` on commit 0e9aab3,
+  2026-12-25 (every row of the specification and the project's own rows);
+- run B: `make schematic` (`signoff sim signoff/wurx.toml chain
+  --schematic`) in the same `make test`;
+- run C: `signoff run signoff/core.toml` in the same `make test` (the core
+  alone: DRC, LVS, extraction and its row);
+- run D: `signoff run signoff/ota.toml` in the same `make test` (the OTA's
+  design rules, schematic);
+- run E: `make mismatch`, 100 samples at tt, on commit 0e9aab3
+  (doc/results/mismatch.rst);
+- run F: `make range` on commit 0e9aab3 (doc/results/range.rst);
+- run G: `make crossings` on commit 0e9aab3 (doc/results/crossings.rst).
+
+Commit b1a874a, after 0e9aab3, changed two benches and no circuit. The trimrange
+sweep is now centred on bb_out (doc/failures.rst 3.8), which gave a
+widest step in the one sample that had none and moved the nominal range at
+tt by 0.03 mV. The noise run behind the margins in sigma now starts from the
+follower state's operating point (doc/failures.rst 5.5); rerun on the 17
+run folders of A and B that print a noise (chain, chainon, powerup and
+recover) it gave the same noise and margins in every one except the
+schematic chain at ss_cold, whose 1.23 mV and 29.5 sigma became 2.52 mV and
+14.4 sigma.
+
+| Row | Limit | Result | Corners | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| Bit errors, 30 mV peak | 0 | 0 | tt, ss_cold, ff_hot | extracted | A | met |
+| Bit errors, 30 mV peak | 0 | 0 | tt, ss_cold, ff_hot | schematic | B | met |
+| Margin at 30 mV (own) | 6 sigma min | 10.99 sigma (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Margin at 30 mV (own) | 6 sigma min | 11.43 sigma (ff_hot) | tt, ss_cold, ff_hot | schematic | B | met |
+| Bit errors, 15 mV peak | 0 | 0 | tt | extracted | A | met |
+| Bit errors, 15 mV peak | 0 | 0 | tt | schematic | B | met |
+| Margin at 15 mV (own) | 4.5 sigma min | 4.92 sigma | tt | extracted | A | met |
+| Margin at 15 mV (own) | 4.5 sigma min | 4.68 sigma | tt | schematic | B | met |
+| Bit errors, 5 mV peak, stretch | 0 | 5 | tt | extracted | A | missed (stretch) |
+| Supply current while receiving | 10 uA | 5.55 uA | tt | extracted | A | met |
+| Supply current, stretch | 5 uA | 5.55 uA | tt | extracted | A | missed (stretch) |
+| Loop phase margin | 55 deg min | 110.8 deg (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
+| Settle-state phase margin (own) | 55 deg min | 71.8 deg (tt) | tt, ss_cold, ff_hot | extracted | A | met |
+| Bit errors after a supply ramp (own) | 0 | 0 | tt, ss_cold, ff_hot | extracted | A | met |
+| Margin after a supply ramp (own) | 6 sigma min | 11.13 sigma (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Bit errors after a 1 V burst and the recovery sequence (own) | 0 | 0 | tt, ss_cold, ff_hot | extracted | A | met |
+| Cf release step on bb_out (own) | 0.3 mV | 0.185 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Residual of vgb and of the mirror gate at bb_out (own) | 0.1 mV | 0.033 and 0.057 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Drift of bb_out over 50 ms after release (own) | 0.3 mV | 0.126 mV (ff_hot) | tt, ff_hot | extracted | A | met |
+| Offset after trim, 20 mismatch samples | 1.5 mV | 1.11 mV | tt | extracted | A | met |
+| Offset before trim, 20 samples | reported | 0.006 to 29.5 mV | tt | extracted | A | reported |
+| Offset after and before trim, 100 samples | 1.5 mV, reported | in doc/results/mismatch.rst | tt | extracted | E | reported |
+| Widest trim step, 20 samples, stretch | reported | 2.54 to 3.44 mV over 19 samples; sample 6 gave none (doc/failures.rst 3.8) | tt | extracted | A | reported |
+| Trim range down and up | 24 mV min | 32.4 and 30.7 mV (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
+| Detector step against the law (own) | 10 % | 6.5 % (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| cal step on bb_out (own) | 0.5 mV | 0.185 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Noise at the comparator input, .noise estimate (own) | 2.0 mV | 2.63 mV | tt | extracted | A | pending |
+| vref share of that noise (own) | 1.0 mV | 0.24 mV | tt | extracted | A | met |
+| Searches above 1.5 mV with the follower's noise (own) | 1 % | 0 % | logic bench | (logic) | A | met |
+| gmin agreement of inm and bb_out (own) | 0.1 mV | 0.0001 and 0.045 mV (ss_cold) | ss_cold, ff_hot | extracted | A | met |
+| Baseline against vref at the operating point (own) | 3 mV | 1.67 mV (ss_cold) | ss_cold, ff_hot | extracted | A | met |
+| Pseudo-resistor current at 200 mV (own) | 10 pA | 13.3 pA (ff_hot) | tt, ss_cold, ff_hot | schematic (baseband alone) | A | pending |
+| Carrier from power-up into the search (own) | 0 | 0 | tt | extracted | A | met |
+| OTA gm2/gm1 and second pole over GBW (own) | 10 and 2.2 min | 11.0 and 2.38 (ff_hot) | tt, ss_cold, ff_hot | schematic | D | met |
+| OTA GBW into 0.25 pF, core alone (own) | 4.0 MHz min | 4.24 MHz (ss_cold) | tt, ss_cold, ff_hot | extracted | C | met |
+| Core DRC (KLayout and Magic), LVS, extraction | pass | pass, 205 devices | | layout | C | met |
+| Rated input range, zero bit errors (record) | aim 300 mV | 30 mV: ss_cold loses a bit at 60 mV; tt and ff_hot decode to 500 mV | tt, ss_cold, ff_hot | extracted | F | pending |
+| Crossings of the specification's ranges | rows as above | 6 rows missed of 182 | 7 crossings | extracted core, OTA schematic | G | pending |
+| Model step, trim logic routing and slack | see limits | not built | | | | pending |
 
 The decoded pattern at tt and 30 mV is shown in doc/plots/chain_tt.png,
-written by `make` from the chain run at tt.
+drawn by scripts/plot_chain.py from the chain run at tt of run A (extracted
+core; `make` draws it again from a run of its own), and the drawn core in
+doc/plots/core_layout.png, written by `make layout-plot` from
+build/gds/core.gds.
 
+### Area
 
-## 3 Files
+The drawn core measures 8,734 um2 (core.area_um2, run C). The other
+leaves are not drawn yet; scripts/leaf_area.py estimates their area from
+their devices (drawn areas of transistors, MIM capacitors and resistors, with
+no spacing or wiring): bias 22,544 um2, detector 6,303 um2, baseband
+4,046 um2.
+
+## 4 Files
 
 The table lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, detector, baseband, core (ota, comparator, trim_dac) and the top wiring rx_analog; trim_dac.spice is typed out by cells/trim_dac.py |
-| rtl/trim_sar.sv | the trim search, majority of 255 samples a bit |
-| benches/ | ngspice decks, one a bench, the shared host interface and measurements, and the logic testbenches |
-| design/ | the budget script and its inputs |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest cases, the planted fault in tests/faults/ |
-| doc/ | design review, failure notes, plots |
+| cells/ | one subcircuit a file: bias, detector, baseband, core (ota, comparator, trim_dac) and the top wiring rx_analog; the repeated units of trim_dac.spice and ota.spice are typed out by cells/units.py |
+| layout/core.py | the drawn core, one klayout.db script that writes build/gds/core.gds |
+| rtl/trim_sar.sv | the settle sequence and the trim search, majority of 19 samples a bit |
+| benches/ | ngspice decks, one a bench, the shared host interface, measurements and noise margin, and the logic testbenches |
+| design/ | the budget script and its inputs, and the corner crossings |
+| signoff/ | the sign-off configurations (wurx for the receiver, core for the drawn core, ota for the OTA's design rules), the copy of the locked limits and the pending list |
+| scripts/ | plots and the tables of doc/results/ |
+| tests/ | pytest cases, the planted faults in tests/faults/ |
+| doc/ | design review, failure notes, results tables, plots |
 
-## 4 Sign-off
+## 5 Sign-off
 
 The project needs `signoff`, the tested sign-off command of this team
 (`signoff help`), together with ngspice 45 with its Icarus bridge, Icarus
-Verilog, Yosys and the sky130A PDK under PDK_ROOT. `signoff run
-signoff/wurx.toml` simulates every bench at the corners of the locked limits
-and holds each figure to its row. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is
-SIGNOFF OPEN, which is not a sign-off.
+Verilog, Yosys, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT.
+`signoff run signoff/wurx.toml` simulates every bench at the corners of the
+locked limits and holds each figure to its row; `signoff run
+signoff/core.toml` checks the drawn core (DRC in KLayout and Magic, LVS,
+extraction) and its row. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. While rows stand in signoff/pending the verdict is SIGNOFF
+OPEN, which is not a sign-off. signoff/pending is the one list of what is
+not met or not built yet, each with its reason, and `make test` prints it.
+On commit 0e9aab3 `make test` used 317 CPU minutes, so CI takes longer than
+the 30 minutes on 8 cores it is held to (ci_time in that list).
 
-## 5 Use
+## 6 Use
 
 | Command | Does |
 |---|---|
-| `make` | the chain at tt: trim search, then the wake pattern, the decoded bits, and doc/plots/chain_tt.png |
-| `make test` | pytest, the logic testbenches, `signoff run` on every configuration in signoff/, and the pending list |
+| `make` | the chain at tt: settle sequence, trim search, then the wake pattern, the decoded bits, and doc/plots/chain_tt.png |
+| `make test` | pytest, the logic testbenches, `signoff run` on every configuration in signoff/, the chain on the schematic at three corners, and the pending list |
 | `make sizing` | the budget and the device sizes it picks |
+| `make layout`, `make layout-plot` | build/gds/core.gds, and doc/plots/core_layout.png from it |
+| `make schematic` | the chain on the schematic at tt, ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench at the corner crossings, into doc/results/crossings.rst (outside CI) |
+| `make mismatch` | 100 mismatch samples of the trim at tt, into doc/results/mismatch.rst (outside CI) |
+| `make range` | the chain from 30 to 500 mV peak at three corners, into doc/results/range.rst (outside CI) |
 | `signoff sim signoff/wurx.toml BENCH --corner tt` | one bench at one corner |
 
 .ci/run installs what the tests need and runs `make test`.
