@@ -71,7 +71,7 @@ The table lists the ten cases of the first review.
        and core through a resistive inverting stage, both ways.
      - trim, 20 seeds (rows offset_trimmed and offset_untrimmed); known
        answers of the measurement with both signs in tests/test_offset.py.
-       Result: 20 of 20 samples complete, offset after trim (after the Cf release) 1.11 mV at most (met), before trim 0.006 to 29.5 mV; the known-answer tests pass. The 100 samples of make mismatch are in doc/results/mismatch.rst.
+       Result: 20 of 20 samples complete, offset after trim (after the Cf release) 1.11 mV at most (met), before trim 0.006 to 29.5 mV; the known-answer tests pass. make mismatch, 100 samples: offset after trim 1.22 mV at most, 0 of 100 above 1.5 mV; before trim 29.5 mV at worst and 30.5 mV at the mean plus 3 sigma, inside the 32.4 mV downward range at ss_cold with 3.0 and 2.0 mV to spare (doc/results/mismatch.rst). The search leaves up to about half a step (design/sizing.py), and half the widest step of a trimrange sample reaches 1.64 mV (R6), so a part whose offset falls in the middle of that step can miss; none of the 100 did.
    * - R6
      - Binary DAC cells switch 31 units at the mid-scale carry, so a
        20-seed run passes or fails by luck.
@@ -79,7 +79,7 @@ The table lists the ten cases of the first review.
      - Bits 3 and 4 drive three unary cells of 8 units, units of 24 um2,
        every unit its own instance.
      - trimrange, trip at all 32 codes, widest step at the corners and over
-       20 mismatch samples (row trim_widest_step). Result: widest step 2.55 mV at tt, 2.98 mV at ff_hot, 2.54 to 3.44 mV over 19 of 20 samples at tt (reported); sample 6 gave no value, as the sweep sat off centre (doc/failures.rst 3.8), and with the centred sweep samples 1 to 6 gave 2.61 to 3.19 mV.
+       20 mismatch samples (row trim_widest_step). Result: widest step 2.64 mV at tt, 3.02 mV at ff_hot, 2.44 to 3.28 mV over 20 samples at tt (reported), with the sweep centred on bb_out; before that, sample 6 gave no value (doc/failures.rst 3.8).
    * - R7
      - A reset that leaves code 0 or 31, or a partial code, sticks data or
        loses the 15 mV pattern.
@@ -221,7 +221,7 @@ on the extracted core unless the row says schematic.
        (sizing in design/sizing.py), and trim and chain run the product's
        count. A build with fewer samples would shorten only the 105 search
        clocks of the 355 of a sequence, and was not made.
-     - CI time, stated at each landing. Result: make test on commit 0e9aab3 used 317 CPU minutes, at least 40 minutes on 8 cores, of which the 20 trim samples take over half: over 30 minutes, pending (ci_time).
+     - CI time, stated at each landing. Result: .ci/run on a clean clone of 6a80a4b took 41.2 minutes on 8 cores, over 30 minutes, pending (ci_time); the 20 trim samples take over half of the CPU time.
    * - V1
      - A Cf switch opened before the search leaves a release step that
        decays over 60 ms while the bits are decided, so part of it is
@@ -282,16 +282,18 @@ on the extracted core unless the row says schematic.
 ======
 
 Unless a result names another run, it comes from one run of ``signoff run
-signoff/wurx.toml`` (in ``make test``) on commit 0e9aab3 on 2026-12-25,
+signoff/wurx.toml`` in ``.ci/run`` (``make test``) on a clean clone of
+commit 6a80a4b on 2026-12-26,
 where the core cell is simulated from the netlist extracted from
 build/gds/core.gds and bias, detector and baseband from their schematics
 with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low).
 The schematic figures of B3 come from ``make schematic`` (``signoff
-sim signoff/wurx.toml chain --schematic``) in the same ``make test``, and
-its ss_cold margin from the noise run of doc/failures.rst 5.5 on that run's
-folder. The crossings come from ``make crossings``, the 100 mismatch samples
-from ``make mismatch`` and the input range from ``make range``, each on
-commit 0e9aab3 and each with its table in doc/results/. The SAMPLES = 15
+sim signoff/wurx.toml chain --schematic``) in the same ``make test``. The
+crossings come from ``make crossings`` and the input range from ``make
+range``, both on commit 0e9aab3, which has the same circuits, and the 100
+mismatch samples from ``make mismatch`` with the benches of 6a80a4b; each
+has its table in doc/results/ and README.md says which bench changed in
+between. The SAMPLES = 15
 figure of S3 comes from a scratch build of sarbench that is not part of the
 project.

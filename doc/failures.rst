@@ -1,6 +1,6 @@
-==========================
+===========================
 Design attempts that missed
-==========================
+===========================
 
 Each entry is a design attempt that missed a limit or a target, with its
 cause and the fix that followed. Figures come from ``signoff sim`` runs of

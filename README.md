@@ -68,28 +68,33 @@ build/gds/core.gds, with bias, detector and baseband from their schematics;
 "schematic" means every cell from its schematic. Nothing here comes from the
 model, which is not built yet. The runs are:
 
-- run A: `signoff run signoff/wurx.toml` in `make test` on commit 0e9aab3,
-  2026-12-25 (every row of the specification and the project's own rows);
+- run A: `signoff run signoff/wurx.toml` in `.ci/run` (`make test`) on a
+  clean clone of commit 6a80a4b, 2026-12-26, with an empty HOME (every row
+  of the specification and the project's own rows);
 - run B: `make schematic` (`signoff sim signoff/wurx.toml chain
   --schematic`) in the same `make test`;
 - run C: `signoff run signoff/core.toml` in the same `make test` (the core
   alone: DRC, LVS, extraction and its row);
 - run D: `signoff run signoff/ota.toml` in the same `make test` (the OTA's
   design rules, schematic);
-- run E: `make mismatch`, 100 samples at tt, on commit 0e9aab3
-  (doc/results/mismatch.rst);
+- run E: `make mismatch`, 100 samples at tt, with the circuits and the
+  trim and trimrange benches of commit 6a80a4b (doc/results/mismatch.rst).
+  signoff sim stopped samples 1 to 5 and 86 to 90 at its 30-minute limit
+  while other runs loaded the machine, and its own verdict in that file
+  says so; those ten were then run again from their own decks with the
+  command signoff sim had used (run.log.cmd of each), and sample 1 gave the
+  offsets of run A's sample 1;
 - run F: `make range` on commit 0e9aab3 (doc/results/range.rst);
 - run G: `make crossings` on commit 0e9aab3 (doc/results/crossings.rst).
 
-Commit b1a874a, after 0e9aab3, changed two benches and no circuit. The trimrange
-sweep is now centred on bb_out (doc/failures.rst 3.8), which gave a
-widest step in the one sample that had none and moved the nominal range at
-tt by 0.03 mV. The noise run behind the margins in sigma now starts from the
-follower state's operating point (doc/failures.rst 5.5); rerun on the 17
-run folders of A and B that print a noise (chain, chainon, powerup and
-recover) it gave the same noise and margins in every one except the
-schematic chain at ss_cold, whose 1.23 mV and 29.5 sigma became 2.52 mV and
-14.4 sigma.
+Runs E, F and G have the circuits of run A. Commit b1a874a, after 0e9aab3,
+changed two benches. The trimrange sweep is now centred on bb_out
+(doc/failures.rst 3.8); run G used the earlier sweep without mismatch,
+where the centring moves the range at tt by 0.03 mV. The noise run behind
+the margins in sigma now starts from the follower state's operating point
+(doc/failures.rst 5.5). 12 of the 21 runs of F ran after that change was in
+the tree and 9 before; all 21 give the noise of run A at their corner
+(2.624, 2.547 and 2.825 mV at tt, ss_cold and ff_hot).
 
 | Row | Limit | Result | Corners | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
@@ -114,9 +119,10 @@ schematic chain at ss_cold, whose 1.23 mV and 29.5 sigma became 2.52 mV and
 | Drift of bb_out over 50 ms after release (own) | 0.3 mV | 0.126 mV (ff_hot) | tt, ff_hot | extracted | A | met |
 | Offset after trim, 20 mismatch samples | 1.5 mV | 1.11 mV | tt | extracted | A | met |
 | Offset before trim, 20 samples | reported | 0.006 to 29.5 mV | tt | extracted | A | reported |
-| Offset after and before trim, 100 samples | 1.5 mV, reported | in doc/results/mismatch.rst | tt | extracted | E | reported |
-| Widest trim step, 20 samples, stretch | reported | 2.54 to 3.44 mV over 19 samples; sample 6 gave none (doc/failures.rst 3.8) | tt | extracted | A | reported |
-| Trim range down and up | 24 mV min | 32.4 and 30.7 mV (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
+| Offset after trim, 100 mismatch samples | 1.5 mV | 1.22 mV, 0 of 100 above the limit | tt | extracted | E | met |
+| Offset before trim, 100 samples, against the trim range at ss_cold | inside the range | 29.5 mV worst, mean + 3 sigma 30.5 mV, range 32.4 mV down: 3.0 and 2.0 mV to spare | tt (range at ss_cold) | extracted | E | met |
+| Widest trim step, 20 samples, stretch | reported | 2.44 to 3.28 mV | tt | extracted | A | reported |
+| Trim range down and up | 24 mV min | 32.4 and 30.5 mV (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
 | Detector step against the law (own) | 10 % | 6.5 % (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
 | cal step on bb_out (own) | 0.5 mV | 0.185 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
 | Noise at the comparator input, .noise estimate (own) | 2.0 mV | 2.63 mV | tt | extracted | A | pending |
@@ -175,8 +181,8 @@ extraction) and its row. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. While rows stand in signoff/pending the verdict is SIGNOFF
 OPEN, which is not a sign-off. signoff/pending is the one list of what is
 not met or not built yet, each with its reason, and `make test` prints it.
-On commit 0e9aab3 `make test` used 317 CPU minutes, so CI takes longer than
-the 30 minutes on 8 cores it is held to (ci_time in that list).
+`.ci/run` on a clean clone of commit 6a80a4b took 41.2 minutes on 8 cores,
+over the 30 minutes it is held to (ci_time in that list).
 
 ## 6 Use
 
