@@ -23,7 +23,7 @@ SAR_FLICKER_UV ?= 27
 SAR_TAU_CLK    ?= 7
 SAR_LSB_UV     ?= 2520
 
-.PHONY: all rtl chain sizing sarbench sarreset logic pytest signoff schematic pending test clean
+.PHONY: all rtl chain sizing sarbench sarreset sarflow logic pytest signoff schematic pending test clean
 .DELETE_ON_ERROR:
 
 all: chain
@@ -54,6 +54,12 @@ sarreset: $(RTL_OUT)/sarreset.vvp
 	@grep -q '^unknown_outputs = ' $(RTL_OUT)/sarreset.log
 
 logic: sarbench sarreset
+
+# ------------------------------------------------------------------ logic flow
+# trim_sar through the kit's OpenROAD flow, routed and timed at the slow and
+# fast Liberty. Its outputs go to SIGNOFF_DIR when signoff runs it.
+sarflow:
+	$(PYTHON) flow/sarflow.py $${SIGNOFF_DIR:-$(BUILD)/sarflow}
 
 # ------------------------------------------------------------------ main run
 chain: rtl
@@ -170,3 +176,45 @@ range: rtl $(GDS)
 	$(PYTHON) scripts/range_table.py --config signoff/wurx.toml --runs $(RANGE_OUT) \
 	    --amplitudes "$(RANGE_AMPLITUDES)" --corners "$(RANGE_CORNERS)" \
 	    --command "make range" --out doc/results/range.rst
+
+# ------------------------------------------------------------------ datasheet
+# The plots of doc/datasheet.rst, drawn from the folders of one run.
+# PLOT_RUN must hold spec/chain (tt at two or more carrier peaks, 15 and
+# 30 mV among them), spec/trimrange and spec/loop at tt, ss_cold and ff_hot,
+# and spec/powerup at tt, with loop.sp and powerup.sp of this tree, which
+# write the loop gain and the power-up wave. PLOT_MODEL is an optional file
+# of the model's step, carrier peak and step in V.
+PLOT_RUN   ?= $(BUILD)/signoff/wurx
+PLOT_LABEL ?= extracted core, run in $(PLOT_RUN)
+PLOT_MODEL ?=
+PLOTS_OUT  := $(BUILD)/plots
+DETECTOR   := $(PLOTS_OUT)/detector_tt.txt
+
+.PHONY: detector-steps plots datasheet-pdf
+
+# The detector's steps at the comparator input come from the held ones of
+# the chain runs at tt, because detlaw.sp fixes its own amplitudes.
+detector-steps:
+	@mkdir -p $(PLOTS_OUT)
+	$(PYTHON) scripts/plot_datasheet.py detector $(PLOT_RUN) $(DETECTOR)
+
+plots: detector-steps
+	@mkdir -p doc/plots
+	$(PYTHON) scripts/plot_datasheet.py plots $(PLOT_RUN) "$(PLOT_LABEL)" doc/plots \
+	    --detector $(DETECTOR) $(if $(PLOT_MODEL),--model $(PLOT_MODEL))
+
+# rst2pdf is Debian's package of that name.
+datasheet-pdf: doc/datasheet.rst
+	@mkdir -p $(BUILD)
+	rst2pdf doc/datasheet.rst -o $(BUILD)/datasheet.pdf
+
+# ------------------------------------------------------------------ model
+# Block runs at tt set the parameters of model/wurx.va, then the model and
+# the transistors take the same carrier step. The run leaves the card of
+# its parameters in $(MODEL_OUT)/spec/model/tt/wurx.model.
+MODEL_OUT := $(BUILD)/model
+
+.PHONY: model
+
+model: $(GDS)
+	signoff sim signoff/wurx.toml model --corner tt -j 1 --out $(MODEL_OUT)

@@ -74,6 +74,7 @@ let ti = 1/iy - 1
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let t_db = db(t)
 let t_phase = 180/pi*cph(t)
+wrdata loop_gain.txt t_db t_phase
 let ugf_hz = 0
 let phase_ugf = -180
 meas ac ugf_hz when t_db=0 fall=last

@@ -21,4 +21,26 @@
 * carrier: the pattern and trip ramp alone
 Vpre env pat 0
 .include benches/pattern.inc
+
+* ------------------------------------------------------------------ datasheet wave
+* Supply, vgb, bb_out, references and logic on a 2 us grid from the ramp to
+* the end of the run, about 0.3 MB, after the figures of decode.inc.
+.control
+set run = $curplot
+let t_end = time[length(time) - 1]
+set t_end = "$&t_end"
+setplot new
+compose wave_time start=0 stop=$t_end step=2u
+setscale wave_time
+let vdd    = interpolate({$run}.v(vdd))
+let vgb    = interpolate({$run}.v(xrx.vgb))
+let bb_out = interpolate({$run}.v(xrx.bb_out))
+let vref   = interpolate({$run}.v(xrx.vref))
+let vthr   = interpolate({$run}.v(xrx.vthr))
+let data   = interpolate({$run}.v(data))
+let done   = interpolate({$run}.v(done))
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.txt vdd vgb bb_out vref vthr data done
+.endc
 .end

@@ -94,7 +94,7 @@ def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} : receive-state noise of a chain run\n" + text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MarginError(f"ngspice ended with code {result.returncode} (see {name}.log)")
@@ -115,7 +115,7 @@ def main():
         nodeset = {"xrx.bb_out": follower["state_bb_v"], "xrx.inm": follower["state_inm_v"]}
         noise = check_state(run_deck(folder, "rxnoise",
                                      noise_deck(header, root, trips["thr_code"], 0, nodeset)))
-    except (OSError, MarginError, subprocess.TimeoutExpired) as error:
+    except (OSError, MarginError) as error:
         print(f"rxnoise: {error}", file=sys.stderr)
         return 1
     print(f"state_bb_mv = {noise['state_bb_mv']:.4g}")

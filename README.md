@@ -34,6 +34,85 @@ in SystemVerilog sets the trim code with rf_in shorted.
                                                       settle_bias, settle_cf, settle_cc
 ```
 
+### Model
+
+model/wurx.va models the receiver at the level of the envelope, for records
+too long for the transistors. It is written for OpenVAF, continuous in time
+and without events. Its input env is the peak amplitude of the carrier at
+the source, ahead of the 1 kOhm, not the carrier itself. The detector step
+follows the law of the follower, hold (UT / kappa) ln I0(kappa coupling env
+/ UT), with UT = kT/q at the simulator's temperature, and reaches det_out
+through one pole (tau_det). The baseband is the closed-loop gain with the
+high-pass corner of the pseudo-resistor and two low-pass poles of the loop.
+The comparator compares bb_out plus the noise pin with vref + vthr tap +
+offset + (code - 16) lsb, on a regenerative node whose tanh target carries
+the hysteresis, with a pole that gives the delay. cal removes the carrier,
+the hysteresis and the threshold tap as in the receiver, and moves the
+rounding cell of the DAC (cal_shift).
+
+The pins are listed below. Every voltage is taken against vss.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | logic levels in and out |
+| env | in | carrier peak amplitude at the source, V |
+| data | out | sliced data, 0 or vdd |
+| bb_out | out | comparator input (baseband output) |
+| trim4 to trim0 | in | trim code, 16 is the centre |
+| cal | in | search state: no carrier, no hysteresis, threshold code 0 |
+| hyst_en | in | hysteresis enable |
+| thr1, thr0 | in | threshold code |
+| noise | in | voltage added at the comparator input |
+
+Every parameter is set at each corner by the model bench (benches/model.py,
+bench model of signoff/wurx.toml), from block runs at that corner, and the
+bench writes the card wurx.model beside its log. The runs are: operating
+(the receiver's operating point and a replica of the follower at two
+currents 2:1 apart), law_15mv and law_60mv (the whole receiver with a 15 and
+a 60 mV burst, det_out loaded by the baseband), baseband (bias, baseband and
+core, AC from det_out), comparator (bias and core, slow ramps at bb_out at
+trim codes 0, 16 and 31, with hysteresis, without and in cal) and delay
+(steps 10 mV beyond the trips). The table gives each parameter with the run
+that sets it and its values from the model bench at three corners
+(`signoff sim signoff/wurx.toml model --corner CORNER -j 1` on this tree,
+core extracted, bias, detector and baseband schematic).
+
+| Parameter | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vref (V) | baseband, operating point | 0.7611 | 0.7966 | 0.7215 |
+| coupling | law, gate amplitude over source amplitude | 0.958 | 0.963 | 0.951 |
+| kappa | operating, replica | 0.448 | 0.441 | 0.470 |
+| hold | law, det_out step over the law | 0.946 | 0.953 | 0.922 |
+| tau_det (us) | law, 63 % of the det_out step | 0.377 | 0.399 | 0.352 |
+| gain (V/V) | baseband, mid-band | 34.56 | 35.51 | 32.83 |
+| f_hp (Hz) | baseband, lower -3 dB | 0.037 | 0.0046 | 3.57 |
+| f_lp1 (kHz) | baseband, upper -3 dB and its phase | 146.0 | 134.8 | 153.2 |
+| f_lp2 (MHz) | baseband, upper -3 dB and its phase | 1.93 | 2.04 | 1.80 |
+| baseline (mV) | baseband, bb_out - vref | -1.15 | -1.76 | 0.74 |
+| thr_tap1, 2, 3 (mV) | comparator, operating point | 13.49, 22.02, 44.03 | 14.60, 23.83, 47.66 | 12.24, 19.97, 39.94 |
+| offset (mV) | comparator, code 16, hysteresis off | 4.07 | 1.93 | 6.54 |
+| hyst (mV) | comparator, width on less width off | 5.02 | 4.68 | 5.81 |
+| delay (us) | delay, mean of both edges | 1.10 | 0.99 | 1.22 |
+| lsb (mV) | comparator, codes 0 and 31 | 2.227 | 2.041 | 2.557 |
+| cal_shift (mV) | comparator, cal less hysteresis off | -1.12 | -1.04 | -1.30 |
+
+thr_tap0 is below 1 nV at every corner. The gain is 34.6 at tt against the
+ratio Cin / Cf of 40. The bench then gives the whole receiver and the model
+the same 30 mV carrier step and compares bb_out against its baseline, 9 us
+after the step and averaged over 14 carrier periods (row model_step, 10 % at
+tt). The results below are from the same three runs.
+
+| Corner | Transistors | Model | Error |
+|---|---|---|---|
+| tt | 116.94 mV | 115.23 mV | 1.46 % |
+| ss_cold | 131.56 mV | 129.64 mV | 1.46 % |
+| ff_hot | 97.83 mV | 96.50 mV | 1.36 % |
+
+The bench takes about 2 minutes at tt on one core. Its own row
+baseband_gain holds the extracted gain between 30 and 50 at tt, and the
+planted fault tests/faults/feedback_cap_length.patch, which doubles Cf,
+brings it to 18.7 there.
+
 ## 2 Start-up and recovery
 
 vgb, the detector's mirror gate and the baseband's inverting node are held
