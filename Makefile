@@ -218,3 +218,68 @@ MODEL_OUT := $(BUILD)/model
 
 model: $(GDS)
 	signoff sim signoff/wurx.toml model --corner tt -j 1 --out $(MODEL_OUT)
+
+# ------------------------------------------------------------------ model records
+# Long records on the compiled model with trim_sar in Icarus, outside CI.
+# record-corners runs the model bench and the receive-state noise (rxsigma,
+# the sigma of the chain's margins) at tt, ss_cold and ff_hot, once for all
+# the records named in one make command. Each record writes its table into
+# doc/results/ and its runs under $(RECORDS_OUT)/. At most four processes
+# run: the model bench takes three beside rxsigma, and search-record keeps
+# three model runs beside its transistor run. Run without make -j.
+RECORDS_OUT      := $(BUILD)/records
+RECORDS_CORNERS  := $(RECORDS_OUT)/corners
+RECORDS_JOBS     := 4
+RECORDS_BITS     ?= 10220
+RECORDS_SEED     ?= 1
+SWEEP_SEED       ?= 101
+SEARCH_FRAMES    ?= 834
+SWEEP_AMPLITUDES := 0.005 0.0075 0.01 0.0125 0.015 0.02 0.025 0.03
+SWEEP_CORNERS    := tt ss_cold ff_hot
+MODEL_STEP       := $(PLOTS_OUT)/model_step_tt.txt
+RECORDS_COMMAND   = make $(or $(MAKECMDGOALS),$@)
+
+.PHONY: record-corners ber sweep search-record model-step records
+
+# A missed row of the model bench still leaves its card; a missing card or
+# sigma stops the record that needs it.
+record-corners: rtl $(GDS)
+	@rm -rf $(RECORDS_CORNERS) && mkdir -p $(RECORDS_CORNERS)
+	nice -n 5 signoff sim signoff/wurx.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(RECORDS_CORNERS)/model > $(RECORDS_CORNERS)/model.log 2>&1 & \
+	nice -n 5 signoff sim design/records.toml rxsigma --corner tt,ss_cold,ff_hot --at code=1,3 -j 1 \
+	    --out $(RECORDS_CORNERS)/rxsigma > $(RECORDS_CORNERS)/rxsigma.log 2>&1; \
+	wait; true
+	@grep -h -e '^model ' -e '^rxsigma ' $(RECORDS_CORNERS)/model.log $(RECORDS_CORNERS)/rxsigma.log || true
+
+ber: record-corners
+	@rm -rf $(RECORDS_OUT)/ber
+	nice -n 5 $(PYTHON) scripts/model_records.py ber --corner-runs $(RECORDS_CORNERS) --runs $(RECORDS_OUT)/ber \
+	    --bits $(RECORDS_BITS) --seed $(RECORDS_SEED) -j $(RECORDS_JOBS) \
+	    --command "$(RECORDS_COMMAND) RECORDS_BITS=$(RECORDS_BITS) RECORDS_SEED=$(RECORDS_SEED)" \
+	    --out doc/results/model_ber.rst
+
+sweep: record-corners
+	@rm -rf $(RECORDS_OUT)/sweep
+	nice -n 5 $(PYTHON) scripts/model_records.py sweep --corner-runs $(RECORDS_CORNERS) --runs $(RECORDS_OUT)/sweep \
+	    --amplitudes "$(SWEEP_AMPLITUDES)" --corners "$(SWEEP_CORNERS)" \
+	    --bits $(RECORDS_BITS) --seed $(SWEEP_SEED) -j $(RECORDS_JOBS) \
+	    --command "$(RECORDS_COMMAND) RECORDS_BITS=$(RECORDS_BITS) SWEEP_SEED=$(SWEEP_SEED)" \
+	    --out doc/results/model_sweep.rst
+
+# The transistor run (design/records.toml, bench carrierseq, 12 minutes at
+# tt on a free core) is started by the script beside the model runs.
+search-record: record-corners
+	@rm -rf $(RECORDS_OUT)/search
+	nice -n 5 $(PYTHON) scripts/model_records.py search --corner-runs $(RECORDS_CORNERS) \
+	    --runs $(RECORDS_OUT)/search --frames $(SEARCH_FRAMES) -j $(RECORDS_JOBS) \
+	    --command "$(RECORDS_COMMAND) SEARCH_FRAMES=$(SEARCH_FRAMES)" --out doc/results/model_search.rst
+
+# The model's step at tt for the datasheet plot:
+# make model-step plots PLOT_MODEL=build/plots/model_step_tt.txt
+model-step: record-corners
+	@rm -rf $(RECORDS_OUT)/step
+	nice -n 5 $(PYTHON) scripts/model_records.py step --corner-runs $(RECORDS_CORNERS) --runs $(RECORDS_OUT)/step \
+	    -j $(RECORDS_JOBS) --out $(MODEL_STEP)
+
+records: ber sweep search-record model-step

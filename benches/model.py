@@ -37,6 +37,9 @@ BASE_PERIODS = 28
 T_STOP = T_ON + SETTLE + WINDOW_PERIODS * PERIOD + 0.1e-6
 TAU_LEVEL = 1.0 - math.exp(-1.0)
 
+# 30 mV gives about 3 mV at det_out; less means the cal-low run lost its carrier
+LEAST_OPEN_STEP = 0.1e-3
+
 # I0 series terms, as in the model
 BESSEL_TERMS = 100
 
@@ -209,6 +212,23 @@ def envelope_step(wave, t_on):
     """Mean in the measuring window against the baseline, in V."""
     base, window = windows(t_on)
     return wave.mean(*window) - wave.mean(*base)
+
+
+def cal_leak_of(det_cal, det_open, t_on):
+    """det_out step with cal high over the step with cal low at the same carrier, and the former (a fall > 0)."""
+    step_open = envelope_step(det_open, t_on)
+    if not step_open < -LEAST_OPEN_STEP:
+        raise ModelError(f"det_out did not fall with the carrier and cal low ({1e3 * step_open:.4g} mV)")
+    step_cal = envelope_step(det_cal, t_on)
+    return step_cal / step_open, -step_cal
+
+
+def gate_amplitude(gate, t_on):
+    """Peak of the carrier at the follower gate over the measuring window."""
+    _, window = windows(t_on)
+    mean = gate.mean(*window)
+    variance = Wave(gate.times, [value * value for value in gate.values]).mean(*window) - mean * mean
+    return math.sqrt(max(variance, 0.0) * 2.0)
 
 
 def detector_figures(det, gate, t_on):
@@ -504,7 +524,7 @@ def model_card(parameters):
 UNITS = {"vref": "V", "coupling": "1", "kappa": "1", "hold": "1", "tau_det": "s", "gain": "V/V",
          "f_hp": "Hz", "f_lp1": "Hz", "f_lp2": "Hz", "baseline": "V", "thr_tap0": "V", "thr_tap1": "V",
          "thr_tap2": "V", "thr_tap3": "V", "offset": "V", "hyst": "V", "delay": "s", "lsb": "V",
-         "cal_shift": "V"}
+         "cal_shift": "V", "cal_leak": "1"}
 
 
 def table(parameters, sources, corner):
@@ -527,7 +547,7 @@ def main():
             sources[name] = run
 
         # receive-state operating point and kappa
-        operating_params = {"amplitude": 0.0, "t_on": T_ON, "carrier_hz": CARRIER_HZ}
+        operating_params = {"amplitude": 0.0, "t_on": T_ON, "carrier_hz": CARRIER_HZ, "cal_on": 0}
         found, _ = bench.run("operating", "receive-state operating point and follower kappa",
                              ["receiver.inc", "operating.inc"], operating_params)
         det_dc, bb_dc, inm_dc, delta_vsg = need(found, ["det_dc_v", "bb_dc_v", "inm_dc_v", "delta_vsg_v"],
@@ -544,7 +564,7 @@ def main():
             name = f"law_{round(1e3 * amplitude)}mv"
             _, folder = bench.run(name, "detector law, carrier burst", ["receiver.inc", "burst.inc"],
                                   {"amplitude": amplitude, "t_on": T_ON, "carrier_hz": CARRIER_HZ,
-                                   "t_stop": T_STOP})
+                                   "t_stop": T_STOP, "cal_on": 0})
             waves = read_waves(folder / "wave.txt", ["xrx.det_out", "xrx.xdet.gate"])
             measured = detector_figures(waves["xrx.det_out"], waves["xrx.xdet.gate"], T_ON)
             measured["amplitude"] = amplitude
@@ -595,15 +615,25 @@ def main():
         rising, falling = delays(waves["data"], bench.vdd)
         keep("delay", 0.5 * (rising + falling), "delay: steps 10 mV beyond the trips")
 
+        # the 30 mV step with cal low, and the part of it that passes the cal short
+        step_params = {"amplitude": STEP_AMPLITUDE, "t_on": T_ON, "carrier_hz": CARRIER_HZ, "t_stop": T_STOP,
+                       "cal_on": 0}
+        _, folder = bench.run("step_transistors", "whole receiver, 30 mV carrier step",
+                              ["receiver.inc", "burst.inc"], step_params)
+        transistor = read_waves(folder / "wave.txt", ["xrx.bb_out", "xrx.det_out", "data"])
+        _, folder = bench.run("cal_leak", "whole receiver, 30 mV carrier step with cal high",
+                              ["receiver.inc", "burst.inc"], dict(step_params, cal_on=1))
+        leak_waves = read_waves(folder / "wave.txt", ["xrx.det_out", "xrx.xdet.gate"])
+        leak, leak_step = cal_leak_of(leak_waves["xrx.det_out"], transistor["xrx.det_out"], T_ON)
+        leak_gate = gate_amplitude(leak_waves["xrx.xdet.gate"], T_ON)
+        leak_law = parameters["hold"] * law(leak_gate, kappa, bench.ut)
+        keep("cal_leak", leak, "cal_leak and step_transistors: det_out steps, cal high over cal low")
+
         ordered = {name: parameters[name] for name in UNITS}
         card = model_card(ordered)
         (bench.folder / "wurx.model").write_text(card)
 
         # the same carrier step on transistors and model
-        step_params = {"amplitude": STEP_AMPLITUDE, "t_on": T_ON, "carrier_hz": CARRIER_HZ, "t_stop": T_STOP}
-        _, folder = bench.run("step_transistors", "whole receiver, 30 mV carrier step",
-                              ["receiver.inc", "burst.inc"], step_params)
-        transistor = read_waves(folder / "wave.txt", ["xrx.bb_out", "data"])
         _, folder = bench.run("step_model", "model, 30 mV envelope step", ["envelope.inc"], step_params,
                               [f".include {bench.folder / 'wurx.model'}"],
                               [".control", f"pre_osdi {osdi}", ".endc"], cells=False)
@@ -630,6 +660,8 @@ def main():
     print(f"  DAC range from code 16: {1e3 * comparator['range_down']:.4g} mV down, "
           f"{1e3 * comparator['range_up']:.4g} mV up")
     print(f"baseband AC: -3 dB at {response['f_3db']:.4g} Hz with {response['lag_deg']:.4g} deg of lag")
+    print(f"cal high, 30 mV carrier: det_out step {1e6 * leak_step:.4g} uV, gate {1e3 * leak_gate:.4g} mV peak, "
+          f"law at that gate {1e6 * leak_law:.4g} uV")
     print("step at the comparator input, 30 mV carrier, "
           f"{1e6 * SETTLE:.3g} us after the edge over {WINDOW_PERIODS} carrier periods")
     print(f"step_transistor_mv = {1e3 * transistor_step:.5g}")

@@ -112,16 +112,16 @@ module sarbench;
         edge_synced  = first_sampling_edge + 2;
         edge_bias    = edge_synced + bias_clocks;
         edge_search  = edge_bias + settle;
-        edge_cal     = edge_search + 5 * slots;
-        edge_cf      = edge_cal + release_clocks;
-        edge_done    = edge_cf + cc_clocks;
+        edge_cf      = edge_search + 5 * slots;
+        edge_cal     = edge_cf + cc_clocks;
+        edge_done    = edge_cal + release_clocks;
         last_trim    = trim;
         first_change = -1;
         bias_fall    = -1;
     endtask
 
     function automatic bit decision_edge(input int n);
-        return n > edge_search && n <= edge_cal && (n - edge_search) % slots == 0;
+        return n > edge_search && n <= edge_cf && (n - edge_search) % slots == 0;
     endfunction
 
     // Called just after every rising edge of a sequence. Each output has one
@@ -140,9 +140,9 @@ module sarbench;
         if (settle_cf !== (n < edge_cf))
             fail($sformatf("settle_cf %b at clock %0d, due low at %0d",
                            settle_cf, n - edge_synced, edge_cf - edge_synced));
-        if (settle_cc !== (n < edge_done))
+        if (settle_cc !== (n < edge_cal))
             fail($sformatf("settle_cc %b at clock %0d, due low at %0d",
-                           settle_cc, n - edge_synced, edge_done - edge_synced));
+                           settle_cc, n - edge_synced, edge_cal - edge_synced));
         if (done !== (n >= edge_done))
             fail($sformatf("done %b at clock %0d, due high at %0d",
                            done, n - edge_synced, edge_done - edge_synced));
@@ -212,7 +212,7 @@ module sarbench;
     int  clocks;
     int  above = 0;
     int  code_held;
-    int  cal_clock;
+    int  cf_clock;
 
     initial begin
 
@@ -255,13 +255,13 @@ module sarbench;
 
         // reset in every phase of the sequence, each followed by a full search
         offset_uv = -11700.0;
-        cal_clock = bias_clocks + settle + 5 * slots;
+        cf_clock = bias_clocks + settle + 5 * slots;
         interrupted_search("waiting for the bias release", bias_clocks / 2);
         interrupted_search("settling", bias_clocks + 1);
         interrupted_search("during bit 2", bias_clocks + settle + 2 * slots + 5);
-        interrupted_search("before the Cf release", cal_clock + release_clocks / 2);
-        interrupted_search("before done", cal_clock + release_clocks + cc_clocks - 1);
-        interrupted_search("after done", cal_clock + release_clocks + cc_clocks + 3);
+        interrupted_search("between the Cf release and cal low", cf_clock + 1);
+        interrupted_search("before done", cf_clock + cc_clocks + release_clocks - 1);
+        interrupted_search("after done", cf_clock + cc_clocks + release_clocks + 3);
         search(residual_uv, clocks);
         if ($abs(residual_uv) > real'(lsb_uv) / 2.0 + 1.0)
             fail("residual after mid-search reset");

@@ -257,6 +257,25 @@ bit and one search is not averaged by more samples, and half the widest step
 (1.26 mV at tt) leaves only 0.24 mV for it. The row trim_decision stands in
 signoff/pending.
 
+4.3 Carrier stored at the Cf release
+-------------------------------------
+trim_sar dropped cal after the last bit and opened Cf 20 clocks later. A
+carrier present in those 20 clocks reached det_out while Cf was still
+shorted, so Cin stored the detector's step as the reference. After the
+release bb_out sat about 115 mV under its baseline whenever the carrier was
+off, a one only brought it back to vref, under the trip of code 3, and
+every bit read as a zero until the pseudo-resistor moved the reference
+(about 5 s at tt by the small-signal corner). ``make search-record`` found
+it on the model at every corner with the carrier on through the sequence,
+and at tt in 5 of the 12 phases of a keyed carrier. The transistors at tt
+agreed (carrierseq in design/records.toml, core extracted): the frame after
+the release read 000000000000 and bb_out sat 115.7 mV under vref with the
+carrier off, against 116.4 mV in the model. The trim code was not touched
+(14 with and without the carrier). Cf is now opened while cal still shorts
+rf_in, and cal falls with the removal of the extra compensation 2 clocks
+later, 20 clocks before done, so the kick of the cal edge on vref decays
+before the host listens. The sequence keeps its length (3.545 ms).
+
 5 Settle phase
 ==============
 
@@ -397,3 +416,41 @@ are read on a steep ramp (doc/results/range.rst, section 2). No change was
 tried; the levers are a clamp on the upward swing of bb_out, so that a one
 ends closer to the trip points, and a faster recovery of the baseband. The
 input range stands in signoff/pending.
+
+8 Sign-off runs
+===============
+
+8.1 Figures near zero read as unit slips
+----------------------------------------
+In a scratch run of powerup at tt with steps of up to 2 us (8.2), the vgb
+residual came to 0.0013 mV against its row's 0.1 mV, and ``signoff sim``
+reported the row as not measured: a figure that far under its limit looks
+as if it had been printed without its unit's prefix. The figure was right
+(0.0036 mV with the usual step). A trimmed offset lands that close to zero
+in a few percent of samples, so any of the 20 trim samples could have failed
+the same way. Every bench whose figures can fall near zero now lists them in
+as_printed (signoff/wurx.toml).
+
+8.2 CI time
+-----------
+.ci/run is aimed at 30 minutes on 8 cores. On a clean clone of 6a80a4b it
+took 41.2 minutes on a loaded machine, on a clean clone of e1f4cc3 34.1
+minutes on an idle one, and the landing run of e1f4cc3 took 31.0 minutes
+(1862 s). The 20 trim samples take over half of the CPU time: each is a
+3.9 ms transient of the whole receiver with the extracted core at reltol
+1e-4, of which the two carrier ramps that find the trip points take 57 % of
+the time points, the settle phase 22 % and the search 16 % (a scratch run of
+sample 20, 39,828 points, 244 s of CPU on one thread). The ramps cannot be
+cut short, because the rising trip of a sample at the edge of the range comes
+at 26 mV of the 30 mV ramp before trim and at 20 mV of the 24 mV ramp after
+it (samples 1 and 20 of ``signoff run signoff/wurx.toml`` on the files of
+0e9aab3, which also gives the figures before the change below).
+
+Steps of up to 2 us (against 0.5 us) in trim, chain, chainon, powerup and
+recover (scratch runs through ``signoff sim``) cut the time points of a trim sample by 11 % and its CPU time by
+14 %, and powerup at tt ran in 271 s against 329 s. The figures moved by
+more than the solver's own spread, though: the offset after trim of sample 1
+went from 0.146 to 0.321 mV, the offset before trim of sample 2 from 0.74 to
+0.89 mV, and the cal step of recover at ss_cold from 0.175 to 0.132 mV. The
+nodes held by pseudo-resistors drift with the solver's error, as in 1.8, so
+the longer step was not kept. The row stands in signoff/pending.

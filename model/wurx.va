@@ -11,11 +11,11 @@
 `include "disciplines.vams"
 
 module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
-            cal, hyst_en, thr1, thr0, noise);
+            cal, settle_cf, hyst_en, thr1, thr0, noise);
     inout vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0;
-    inout cal, hyst_en, thr1, thr0, noise;
+    inout cal, settle_cf, hyst_en, thr1, thr0, noise;
     electrical vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0;
-    electrical cal, hyst_en, thr1, thr0, noise;
+    electrical cal, settle_cf, hyst_en, thr1, thr0, noise;
 
     // detector and baseband states, deviations in V
     electrical det, hp_low, lp1, lp2;
@@ -43,6 +43,8 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
     parameter real delay     = 0.4e-6   from (0:inf);  // s, comparator delay at 10 mV overdrive
     parameter real lsb       = 2.0e-3   from [0:inf);  // V, trip step per trim code
     parameter real cal_shift = -1.0e-3;                // V, trip shift in cal (rounding cell)
+    parameter real cal_leak  = 1.0e-3   from [0:1];    // 1, detector step with cal over step without
+    parameter real t_store   = 10e-9    from (0:inf);  // s, Cin tracking det_out with Cf shorted (numerical)
     parameter real v_lin     = 0.1e-3   from (0:inf);  // V, comparator tanh range (numerical)
     parameter real v_logic   = 0.02     from (0:inf);  // V, pin logic transition (numerical)
 
@@ -51,9 +53,9 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
 
     real supply, ut;
     real b_trim4, b_trim3, b_trim2, b_trim1, b_trim0;
-    real b_cal, b_hyst, b_thr1, b_thr0;
+    real b_cal, b_cf, b_hyst, b_thr1, b_thr0;
     real amplitude, x, term, bessel, law, step;
-    real tau_hp, tau_lp1, tau_lp2;
+    real tau_hp, tau_lp1, tau_lp2, rate_ref;
     real code, tap, centre, half_width, vin;
     real tau_cmp;
     integer k;
@@ -76,13 +78,14 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
         b_trim1 = logic(V(trim1, vss), 0.5 * supply, v_logic);
         b_trim0 = logic(V(trim0, vss), 0.5 * supply, v_logic);
         b_cal   = logic(V(cal, vss),     0.5 * supply, v_logic);
+        b_cf    = logic(V(settle_cf, vss), 0.5 * supply, v_logic);
         b_hyst  = logic(V(hyst_en, vss), 0.5 * supply, v_logic);
         b_thr1  = logic(V(thr1, vss),    0.5 * supply, v_logic) * (1.0 - b_cal);
         b_thr0  = logic(V(thr0, vss),    0.5 * supply, v_logic) * (1.0 - b_cal);
 
         // ------------------------------------------------------------------ detector
         // step = hold (UT / kappa) ln I0(kappa coupling A / UT)
-        amplitude = V(env, vss) * (1.0 - b_cal);
+        amplitude = V(env, vss);
         x = kappa * coupling * amplitude / ut;
         term   = 1.0;
         bessel = 1.0;
@@ -91,7 +94,7 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
             bessel = bessel + term;
         end
         law  = ut / kappa * ln(bessel);
-        step = hold * law;
+        step = hold * law * (1.0 - b_cal * (1.0 - cal_leak));
 
         // det_out falls by step with tau_det
         I(det) <+ V(det) + step;
@@ -103,10 +106,16 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
         tau_lp1 = 1.0 / (`M_TWO_PI * f_lp1);
         tau_lp2 = (f_lp2 > 0.0) ? 1.0 / (`M_TWO_PI * f_lp2) : 0.0;
 
-        I(hp_low) <+ V(hp_low) - V(det);
-        I(hp_low) <+ ddt(tau_hp * V(hp_low));
+        // With settle_cf high Cf is shorted and the stage follows vref while
+        // Cin charges to det_out. hp_low is that stored level, so the det_out
+        // of the release, carrier or not, becomes the high-pass reference.
+        // The rate is switched rather than the time constant, because a
+        // switched ddt(tau V) would kick the stored level at the release.
+        rate_ref = (1.0 - b_cf) / tau_hp + b_cf / t_store;
+        I(hp_low) <+ rate_ref * (V(hp_low) - V(det));
+        I(hp_low) <+ ddt(V(hp_low));
 
-        I(lp1) <+ V(lp1) + gain * (V(det) - V(hp_low));
+        I(lp1) <+ V(lp1) + gain * (1.0 - b_cf) * (V(det) - V(hp_low));
         I(lp1) <+ ddt(tau_lp1 * V(lp1));
 
         I(lp2) <+ V(lp2) - V(lp1);

@@ -7,8 +7,8 @@ module trim_sar #(
     parameter int SAMPLES        = 19,  // odd, majority vote a bit
     parameter int SETTLE         = 200, // bias release to bit 4, kicks decay
     parameter int BIAS_CLOCKS    = 25,  // synchronised start to bias release
-    parameter int RELEASE_CLOCKS = 20,  // cal low to Cf release
-    parameter int CC_CLOCKS      = 2    // Cf release to done
+    parameter int CC_CLOCKS      = 2,   // Cf release to cal low
+    parameter int RELEASE_CLOCKS = 20   // cal low to done, cal kicks decay
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -45,7 +45,7 @@ module trim_sar #(
         $error("trim_sar: every phase must last at least one clock");
     end
 
-    typedef enum logic [2:0] {IDLE, BIAS, SETTLING, DECIDE, RELEASE, COMPENSATE, HOLD} state_t;
+    typedef enum logic [2:0] {IDLE, BIAS, SETTLING, DECIDE, COMPENSATE, RELEASE, HOLD} state_t;
 
     state_t         state;
     logic [2:0]     bit_index;
@@ -119,9 +119,13 @@ module trim_sar #(
                             code[bit_index] <= 1'b0;
                         count <= '0;
                         ones  <= '0;
+                        // Cf is released while cal still shorts rf_in, so
+                        // Cin stores the det_out of no carrier even when a
+                        // carrier is on. Released after cal, it stored a
+                        // carrier's step and left the receiver deaf.
                         if (bit_index == 3'd0) begin
-                            state <= RELEASE;
-                            cal   <= 1'b0;
+                            state     <= COMPENSATE;
+                            settle_cf <= 1'b0;
                         end else begin
                             code[bit_index - 3'd1] <= 1'b1;
                             bit_index              <= bit_index - 3'd1;
@@ -133,21 +137,21 @@ module trim_sar #(
                     end
                 end
 
-                RELEASE: begin
-                    if (count == CW'(RELEASE_CLOCKS - 1)) begin
-                        settle_cf <= 1'b0;
-                        state     <= COMPENSATE;
+                COMPENSATE: begin
+                    if (count == CW'(CC_CLOCKS - 1)) begin
+                        settle_cc <= 1'b0;
+                        cal       <= 1'b0;
+                        state     <= RELEASE;
                         count     <= '0;
                     end else begin
                         count <= count + 1'b1;
                     end
                 end
 
-                COMPENSATE: begin
-                    if (count == CW'(CC_CLOCKS - 1)) begin
-                        settle_cc <= 1'b0;
-                        done      <= 1'b1;
-                        state     <= HOLD;
+                RELEASE: begin
+                    if (count == CW'(RELEASE_CLOCKS - 1)) begin
+                        done  <= 1'b1;
+                        state <= HOLD;
                     end else begin
                         count <= count + 1'b1;
                     end

@@ -110,9 +110,9 @@ def test_law_known_values():
         UT / 0.5 * (x - 0.5 * math.log(2 * math.pi * x) + 1 / (8 * x)), rel=1e-4)
 
 
-def detector_waves(step, tau, gate_amplitude, t_on=model.T_ON):
+def detector_waves(step, tau, gate_amplitude, t_on=model.T_ON, ripple_v=0.4e-3):
     def det(t):
-        ripple = 0.4e-3 * math.sin(2 * math.pi * model.CARRIER_HZ * t)
+        ripple = ripple_v * math.sin(2 * math.pi * model.CARRIER_HZ * t)
         if t <= t_on:
             return 1.2
         return 1.2 - step * (1 - math.exp(-(t - t_on) / tau)) + ripple
@@ -132,6 +132,28 @@ def test_detector_step_amplitude_and_time_constant(tau):
     assert found["step"] == pytest.approx(3e-3, rel=1e-3)
     assert found["gate"] == pytest.approx(0.0287, rel=1e-3)
     assert found["tau"] == pytest.approx(tau, rel=0.03)
+
+
+def test_cal_leak_is_the_ratio_of_the_steps():
+    open_det, _ = detector_waves(3e-3, 0.4e-6, 0.0287)
+    cal_det, _ = detector_waves(4e-6, 0.4e-6, 0.001, ripple_v=0.0)
+    leak, step = model.cal_leak_of(cal_det, open_det, model.T_ON)
+    assert leak == pytest.approx(4e-6 / 3e-3, rel=0.02)
+    assert step == pytest.approx(4e-6, rel=0.02)
+    with pytest.raises(model.ModelError):
+        model.cal_leak_of(open_det, cal_det, model.T_ON)
+
+
+def test_cal_leak_without_an_open_step_fails():
+    flat, _ = detector_waves(0.0, 0.4e-6, 0.0287)
+    cal_det, _ = detector_waves(4e-6, 0.4e-6, 0.001, ripple_v=0.0)
+    with pytest.raises(model.ModelError):
+        model.cal_leak_of(cal_det, flat, model.T_ON)
+
+
+def test_gate_amplitude_of_a_known_carrier():
+    _, gate = detector_waves(3e-3, 0.4e-6, 0.0011)
+    assert model.gate_amplitude(gate, model.T_ON) == pytest.approx(0.0011, rel=1e-3)
 
 
 def test_detector_that_rises_fails():
@@ -316,7 +338,7 @@ def test_bench_without_its_corner_fails(tmp_path, monkeypatch, capsys):
 CARD = {"vref": 0.76, "coupling": 0.96, "kappa": 0.45, "hold": 0.95, "tau_det": 0.4e-6, "gain": 35.0,
         "f_hp": 1e-3, "f_lp1": 150e3, "f_lp2": 2e6, "baseline": -1e-3, "thr_tap0": 0.0, "thr_tap1": 0.0135,
         "thr_tap2": 0.022, "thr_tap3": 0.044, "offset": 0.004, "hyst": 0.005, "delay": 1.1e-6,
-        "lsb": 0.0022, "cal_shift": -0.0011}
+        "lsb": 0.0022, "cal_shift": -0.0011, "cal_leak": 0.0014}
 
 
 @pytest.fixture(scope="module")
@@ -341,7 +363,7 @@ Vdd  vdd  0 {VDD}
 Vhi  high 0 {VDD}
 Vlo  low  0 0
 {sources}
-Nrx  vdd 0 env data bb_out trim4 trim3 trim2 trim1 trim0 cal hyst_en thr1 thr0 noise receiver
+Nrx  vdd 0 env data bb_out trim4 trim3 trim2 trim1 trim0 cal settle_cf hyst_en thr1 thr0 noise receiver
 Cd   data 0 5f
 .control
 {analysis}
@@ -353,7 +375,8 @@ Cd   data 0 5f
 
 def test_model_step_follows_gain_hold_and_law(osdi, tmp_path):
     sources = ("Venv env 0 pwl(0 0 4u 0 4.02u 0.03)\nVt4 trim4 0 1.8\nVt3 trim3 0 0\nVt2 trim2 0 0\n"
-               "Vt1 trim1 0 0\nVt0 trim0 0 0\nVc cal 0 0\nVh hyst_en 0 1.8\nVr1 thr1 0 1.8\nVr0 thr0 0 0\nVn noise 0 0")
+               "Vt1 trim1 0 0\nVt0 trim0 0 0\nVc cal 0 0\nVs settle_cf 0 0\nVh hyst_en 0 1.8\nVr1 thr1 0 1.8\n"
+               "Vr0 thr0 0 0\nVn noise 0 0")
     deck = model_deck(osdi, sources, "tran 10n 40u",
                       "meas tran base find v(bb_out) at=3.9u\nmeas tran late find v(bb_out) at=39u\n"
                       "let step_mv = 1000 * (late - base)\necho \"step_mv = $&step_mv\"\n"
@@ -376,7 +399,7 @@ def test_model_trips_from_the_noise_pin(osdi, tmp_path, cal, code, thr):
     sources = "\n".join([
         "Venv env 0 0",
         *[f"Vt{bit} trim{bit} 0 {level}" for bit, level in levels.items()],
-        f"Vc cal 0 {VDD * cal}", "Vh hyst_en 0 1.8",
+        f"Vc cal 0 {VDD * cal}", "Vs settle_cf 0 0", "Vh hyst_en 0 1.8",
         f"Vr1 thr1 0 {VDD * (thr >> 1)}", f"Vr0 thr0 0 {VDD * (thr & 1)}",
         f"Vn noise 0 pwl(0 {low} 10u {low} 410u {high} 810u {low})"])
     deck = model_deck(osdi, sources, "tran 50n 810u",
@@ -387,3 +410,49 @@ def test_model_trips_from_the_noise_pin(osdi, tmp_path, cal, code, thr):
     found, log = figures_of(deck, tmp_path / "trip.sp", {"up_mv", "down_mv"})
     assert found["up_mv"] == pytest.approx(1e3 * (centre + half), abs=0.15), log
     assert found["down_mv"] == pytest.approx(1e3 * (centre - half), abs=0.15), log
+
+
+FIXED_PINS = ("Vt4 trim4 0 1.8\nVt3 trim3 0 0\nVt2 trim2 0 0\nVt1 trim1 0 0\nVt0 trim0 0 0\n"
+              "Vh hyst_en 0 1.8\nVr1 thr1 0 1.8\nVr0 thr0 0 0\nVn noise 0 0")
+STEP_30MV = CARD["gain"] * CARD["hold"] * model.law(CARD["coupling"] * 0.03, CARD["kappa"], UT)
+
+
+def stored_reference_case(osdi, tmp_path, carrier_off):
+    """Carrier on at 10 us with Cf shorted, Cf released at 20 us, carrier off at carrier_off."""
+    sources = "\n".join([f"Venv env 0 pwl(0 0 10u 0 10.02u 0.03 {carrier_off} 0.03 {carrier_off + 20e-9:.9g} 0)",
+                         "Vc cal 0 0", "Vs settle_cf 0 pwl(0 1.8 20u 1.8 20.02u 0)", FIXED_PINS])
+    deck = model_deck(osdi, sources, "tran 10n 60u",
+                      "meas tran shorted find v(bb_out) at=19u\nmeas tran released find v(bb_out) at=29u\n"
+                      "meas tran late find v(bb_out) at=59u\n"
+                      "let shorted_mv = 1000 * shorted\nlet released_mv = 1000 * released\n"
+                      "let late_mv = 1000 * late\necho \"shorted_mv = $&shorted_mv\"\n"
+                      "echo \"released_mv = $&released_mv\"\necho \"late_mv = $&late_mv\"")
+    return figures_of(deck, tmp_path / "stored.sp", {"shorted_mv", "released_mv", "late_mv"})
+
+
+def test_carrier_stored_at_the_cf_release(osdi, tmp_path):
+    found, log = stored_reference_case(osdi, tmp_path, 40e-6)
+    rest = 1e3 * (CARD["vref"] + CARD["baseline"])
+    assert found["shorted_mv"] == pytest.approx(rest, abs=1e-3), log
+    assert found["released_mv"] == pytest.approx(rest, abs=1e-3), log
+    assert found["late_mv"] == pytest.approx(rest - 1e3 * STEP_30MV, rel=0.005), log
+
+
+def test_carrier_after_the_cf_release_is_amplified(osdi, tmp_path):
+    found, log = stored_reference_case(osdi, tmp_path, 60e-6)
+    sources = "\n".join(["Venv env 0 pwl(0 0 25u 0 25.02u 0.03)", "Vc cal 0 0",
+                         "Vs settle_cf 0 pwl(0 1.8 20u 1.8 20.02u 0)", FIXED_PINS])
+    deck = model_deck(osdi, sources, "tran 10n 60u",
+                      "meas tran step find v(bb_out) at=59u\nlet step_mv = 1000 * step\necho \"step_mv = $&step_mv\"")
+    later, log = figures_of(deck, tmp_path / "after.sp", {"step_mv"})
+    rest = 1e3 * (CARD["vref"] + CARD["baseline"])
+    assert later["step_mv"] == pytest.approx(rest + 1e3 * STEP_30MV, rel=0.005), log
+
+
+def test_cal_passes_only_its_leak(osdi, tmp_path):
+    sources = "\n".join(["Venv env 0 pwl(0 0 4u 0 4.02u 0.03)", "Vc cal 0 1.8", "Vs settle_cf 0 0", FIXED_PINS])
+    deck = model_deck(osdi, sources, "tran 10n 40u",
+                      "meas tran base find v(bb_out) at=3.9u\nmeas tran late find v(bb_out) at=39u\n"
+                      "let step_uv = 1e6 * (late - base)\necho \"step_uv = $&step_uv\"")
+    found, log = figures_of(deck, tmp_path / "leak.sp", {"step_uv"})
+    assert found["step_uv"] == pytest.approx(1e6 * CARD["cal_leak"] * STEP_30MV, rel=0.01), log

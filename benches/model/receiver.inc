@@ -1,9 +1,10 @@
 * ==============================================================================
 * receiver.inc : whole receiver in its receive state, carrier burst
 * ==============================================================================
-* Needs the parameters amplitude (carrier peak at the source, V), t_on and
-* carrier_hz. Trim 16, threshold code 2, hysteresis on, cal and every settle
-* pin low, so the operating point is the receive state, as in detlaw.
+* Needs the parameters amplitude (carrier peak at the source, V), t_on,
+* carrier_hz and cal_on (0 or 1). Trim 16, threshold code 2, hysteresis on
+* and every settle pin low, so with cal_on = 0 the operating point is the
+* receive state, as in detlaw. cal_on = 1 closes the cal short on rf_in.
 
 * ------------------------------------------------------------------ supply and pins
 Vdd     vdd     0       {vdd}
@@ -13,7 +14,8 @@ Vlow    low     0       0
 Rthr1   high    thr1    100
 Rthr0   low     thr0    100
 Rhyst   high    hyst_en 100
-Rcal    low     cal     100
+Vcal    cal_s   0       {cal_on * vdd}
+Rcal    cal_s   cal     100
 Rsettle low     settle  100
 Rtrim4  high    trim4   100
 Rtrim3  low     trim3   100

@@ -1,0 +1,36 @@
+* ==============================================================================
+* model.inc : compiled model and trim_sar in Icarus, host of the records
+* ==============================================================================
+* Needs the card of model receiver, the model trim_sar (d_cosim of the
+* compiled trim_sar.vvp), the parameters t_rst, t_start, thr_code and hyst,
+* and the sources of env and noise. Clock, reset and start are those of
+* host.inc and front.inc. The logic drives the model's pins through bridges
+* with 1 ns edges, without the kit's buffers.
+
+* ------------------------------------------------------------------ host
+Vdd   vdd     0 {vdd}
+Vclk  clk     0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
+Vrst  rst_n   0 pwl(0 0 {t_rst} 0 {t_rst+20n} {vdd})
+Vst   start   0 pwl(0 0 {t_start} 0 {t_start+20n} {vdd} {t_start+40u} {vdd} {t_start+40.02u} 0)
+Vthr1 thr1    0 {thr_code >= 2 ? vdd : 0}
+Vthr0 thr0    0 {thr_code == 1 || thr_code == 3 ? vdd : 0}
+Vhys  hyst_en 0 {hyst*vdd}
+
+* ------------------------------------------------------------------ trim_sar
+* The logic holds its code and ignores cmp once cal has fallen, so data
+* reaches it only while cal is high. Edges of data under noise would
+* otherwise be events for Icarus, which cannot step back when ngspice
+* rejects a time step.
+Bcmp  cmp     0 v = v(data) * v(cal) / {vdd}
+ahost [clk rst_n start cmp] [d_clk d_rst_n d_start d_cmp] host_in
+asar  [d_clk d_rst_n d_start d_cmp]
++     [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc] trim_sar
+aout  [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc]
++     [trim4 trim3 trim2 trim1 trim0 cal done settle_bias settle_cf settle_cc] host_out
+.model host_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model host_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+
+* ------------------------------------------------------------------ model
+*   vdd vss env data bb_out trim4 trim3 trim2 trim1 trim0 cal settle_cf hyst_en thr1 thr0 noise
+Nrx vdd 0   env data bb_out trim4 trim3 trim2 trim1 trim0 cal settle_cf hyst_en thr1 thr0 noise
++   receiver

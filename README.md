@@ -46,9 +46,20 @@ through one pole (tau_det). The baseband is the closed-loop gain with the
 high-pass corner of the pseudo-resistor and two low-pass poles of the loop.
 The comparator compares bb_out plus the noise pin with vref + vthr tap +
 offset + (code - 16) lsb, on a regenerative node whose tanh target carries
-the hysteresis, with a pole that gives the delay. cal removes the carrier,
-the hysteresis and the threshold tap as in the receiver, and moves the
-rounding cell of the DAC (cal_shift).
+the hysteresis, with a pole that gives the delay. cal removes the
+hysteresis and the threshold tap as in the receiver, moves the rounding
+cell of the DAC (cal_shift), and scales the detector step by cal_leak, the
+part of the carrier that the cal short on rf_in lets through.
+
+While settle_cf is high, Cf is shorted: bb_out stays at vref + baseline
+whatever det_out does, and the reference of the high-pass (Cin) follows
+det_out. When settle_cf falls, the det_out of that moment is held as the
+reference and relaxes with f_hp from then on. A carrier present at the
+release is therefore stored, as in the receiver, unless cal still shorts
+the input then, as trim_sar now ensures (doc/failures.rst 4.3). settle_bias is no pin of the model, because
+reset and the sequence hold cal high from before settle_bias falls until
+after the search, so no carrier reaches the detector while the bias
+switches move.
 
 The pins are listed below. Every voltage is taken against vss.
 
@@ -59,7 +70,8 @@ The pins are listed below. Every voltage is taken against vss.
 | data | out | sliced data, 0 or vdd |
 | bb_out | out | comparator input (baseband output) |
 | trim4 to trim0 | in | trim code, 16 is the centre |
-| cal | in | search state: no carrier, no hysteresis, threshold code 0 |
+| cal | in | search state: carrier scaled by cal_leak, no hysteresis, threshold code 0 |
+| settle_cf | in | Cf shorted: follower, high-pass reference follows det_out |
 | hyst_en | in | hysteresis enable |
 | thr1, thr0 | in | threshold code |
 | noise | in | voltage added at the comparator input |
@@ -71,11 +83,13 @@ bench writes the card wurx.model beside its log. The runs are: operating
 currents 2:1 apart), law_15mv and law_60mv (the whole receiver with a 15 and
 a 60 mV burst, det_out loaded by the baseband), baseband (bias, baseband and
 core, AC from det_out), comparator (bias and core, slow ramps at bb_out at
-trim codes 0, 16 and 31, with hysteresis, without and in cal) and delay
-(steps 10 mV beyond the trips). The table gives each parameter with the run
-that sets it and its values from the model bench at three corners
-(`signoff sim signoff/wurx.toml model --corner CORNER -j 1` on this tree,
-core extracted, bias, detector and baseband schematic).
+trim codes 0, 16 and 31, with hysteresis, without and in cal), delay
+(steps 10 mV beyond the trips), and step_transistors and cal_leak (the whole
+receiver with a 30 mV burst, cal low and cal high). The table gives each
+parameter with the run that sets it and its values from the model bench at
+three corners (`signoff sim signoff/wurx.toml model --corner
+tt,ss_cold,ff_hot -j 3` on this tree, core extracted, bias, detector and
+baseband schematic).
 
 | Parameter | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -89,29 +103,51 @@ core extracted, bias, detector and baseband schematic).
 | f_lp1 (kHz) | baseband, upper -3 dB and its phase | 146.0 | 134.8 | 153.2 |
 | f_lp2 (MHz) | baseband, upper -3 dB and its phase | 1.93 | 2.04 | 1.80 |
 | baseline (mV) | baseband, bb_out - vref | -1.15 | -1.76 | 0.74 |
-| thr_tap1, 2, 3 (mV) | comparator, operating point | 13.49, 22.02, 44.03 | 14.60, 23.83, 47.66 | 12.24, 19.97, 39.94 |
+| thr_tap1, 2, 3 (mV) | comparator, operating point | 13.49, 22.02, 44.03 | 14.60, 23.83, 47.66 | 12.23, 19.97, 39.94 |
 | offset (mV) | comparator, code 16, hysteresis off | 4.07 | 1.93 | 6.54 |
 | hyst (mV) | comparator, width on less width off | 5.02 | 4.68 | 5.81 |
 | delay (us) | delay, mean of both edges | 1.10 | 0.99 | 1.22 |
 | lsb (mV) | comparator, codes 0 and 31 | 2.227 | 2.041 | 2.557 |
 | cal_shift (mV) | comparator, cal less hysteresis off | -1.12 | -1.04 | -1.30 |
+| cal_leak | cal_leak over step_transistors, det_out steps at 30 mV | 0.00139 | 0.00169 | 0.00157 |
 
 thr_tap0 is below 1 nV at every corner. The gain is 34.6 at tt against the
-ratio Cin / Cf of 40. The bench then gives the whole receiver and the model
+ratio Cin / Cf of 40. With cal high the 30 mV carrier moves det_out by
+4.6 uV at tt (6.1 uV at ss_cold, 4.6 uV at ff_hot), and the law at the
+gate amplitude left by the cal short (1.06 mV at tt) gives 4.6 uV, so the
+step is resolved although it is small. Stored at the release it is 0.16 mV
+at bb_out at tt. The bench then gives the whole receiver and the model
 the same 30 mV carrier step and compares bb_out against its baseline, 9 us
 after the step and averaged over 14 carrier periods (row model_step, 10 % at
 tt). The results below are from the same three runs.
 
 | Corner | Transistors | Model | Error |
 |---|---|---|---|
-| tt | 116.94 mV | 115.23 mV | 1.46 % |
-| ss_cold | 131.56 mV | 129.64 mV | 1.46 % |
+| tt | 116.93 mV | 115.23 mV | 1.46 % |
+| ss_cold | 131.56 mV | 129.63 mV | 1.47 % |
 | ff_hot | 97.83 mV | 96.50 mV | 1.36 % |
 
-The bench takes about 2 minutes at tt on one core. Its own row
+The bench takes about 2.5 minutes at tt on one core. Its own row
 baseband_gain holds the extracted gain between 30 and 50 at tt, and the
 planted fault tests/faults/feedback_cap_length.patch, which doubles Cf,
 brings it to 18.7 there.
+
+The records too long for the transistors run on this model with trim_sar
+in Icarus, from the Makefile's section model records: `make ber` (10,220
+bits of PRBS-9 at 30 mV at every corner and at 15 mV at tt, with the
+receive-state .noise sigma injected at the noise pin), `make sweep` (5 to
+30 mV at threshold codes 1 and 3), `make search-record` (the carrier
+through the whole settle sequence and search, with one transistor run of
+the same case at tt) and `make model-step` (the model's step at tt for the
+datasheet plot), or `make records` for all four. Each writes its table,
+with the commit and the command that made it, into
+doc/results/model_ber.rst, model_sweep.rst and model_search.rst.
+
+The search record shows that a carrier present when Cf is released is
+stored: the wake pattern that follows is then lost (5 bit errors of 5 ones
+at tt in the transistor run and in the model), and the model's high-pass
+takes seconds at tt to recover. A carrier through the search alone leaves
+the trim code unchanged.
 
 ## 2 Start-up and recovery
 
@@ -124,10 +160,12 @@ switch across the vgb filter, one across the mirror-gate filter and one
 across Cf, switches extra compensation into the OTA, and holds cal high with
 rf_in shorted. After start the bias switches open (25 clocks), the held
 nodes settle for 200 clocks, the search runs on the baseband as a follower
-(5 bits of 21 clocks, the majority of 19 comparator samples each), cal falls,
-Cf opens 20 clocks later and the extra compensation leaves 2 clocks after
-that, when done rises: 3.55 ms after start at 100 kHz (chain, search_ms).
-The receiver is then listening.
+(5 bits of 21 clocks, the majority of 19 comparator samples each), Cf opens
+while cal still shorts rf_in, cal falls and the extra compensation leaves
+2 clocks later, and done rises 20 clocks after that: 3.55 ms after start at
+100 kHz (chain, search_ms). The receiver is then listening. Cf is opened
+before cal falls so that Cin stores the det_out of no carrier even when a
+carrier is on during the sequence (section 3, carrier through the search).
 
 The sweep of section 3 rates the input to 30 mV peak only: at ss_cold a
 60 mV carrier loses a lone zero after a one, while every run from 100 to
@@ -241,12 +279,14 @@ The table lists where each part lives.
 | cells/ | one subcircuit a file: bias, detector, baseband, core (ota, comparator, trim_dac) and the top wiring rx_analog; the repeated units of trim_dac.spice and ota.spice are typed out by cells/units.py |
 | layout/core.py | the drawn core, one klayout.db script that writes build/gds/core.gds |
 | rtl/trim_sar.sv | the settle sequence and the trim search, majority of 19 samples a bit |
-| benches/ | ngspice decks, one a bench, the shared host interface, measurements and noise margin, and the logic testbenches |
-| design/ | the budget script and its inputs, and the corner crossings |
+| model/wurx.va | the Verilog-A model of the receiver at the level of the envelope (OpenVAF) |
+| flow/ | the trim logic through the kit's OpenROAD flow on sky130hd (sarflow), its SDC and corner settings |
+| benches/ | ngspice decks, one a bench, the shared host interface, measurements and noise margin, the model bench (model.py, model/) and the logic testbenches |
+| design/ | the budget script and its inputs, the corner crossings and the configuration of the model records |
 | signoff/ | the sign-off configurations (wurx for the receiver, core for the drawn core, ota for the OTA's design rules), the copy of the locked limits and the pending list |
-| scripts/ | plots and the tables of doc/results/ |
-| tests/ | pytest cases, the planted faults in tests/faults/ |
-| doc/ | design review, failure notes, results tables, plots |
+| scripts/ | plots, the model records and the tables of doc/results/ |
+| tests/ | pytest cases, their inputs in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, failure notes, results tables, plots |
 
 ## 5 Sign-off
 
@@ -268,13 +308,18 @@ over the 30 minutes it is held to (ci_time in that list).
 | Command | Does |
 |---|---|
 | `make` | the chain at tt: settle sequence, trim search, then the wake pattern, the decoded bits, and doc/plots/chain_tt.png |
-| `make test` | pytest, the logic testbenches, `signoff run` on every configuration in signoff/, the chain on the schematic at three corners, and the pending list |
+| `make test` | pytest, the logic testbenches, `signoff run` on every configuration in signoff/, the chain rows on the schematic, and the pending list |
 | `make sizing` | the budget and the device sizes it picks |
 | `make layout`, `make layout-plot` | build/gds/core.gds, and doc/plots/core_layout.png from it |
-| `make schematic` | the chain on the schematic at tt, ss_cold and ff_hot |
+| `make schematic` | the chain rows on the schematic: 30 mV at tt, ss_cold and ff_hot, 15 and 5 mV at tt |
 | `make crossings` | each block's shortest bench at the corner crossings, into doc/results/crossings.rst (outside CI) |
 | `make mismatch` | 100 mismatch samples of the trim at tt, into doc/results/mismatch.rst (outside CI) |
 | `make range` | the chain from 30 to 500 mV peak at three corners, into doc/results/range.rst (outside CI) |
+| `make model` | the model bench at tt: every parameter from block runs, then model against transistors |
+| `make sarflow` | the trim logic through the kit's flow, routed and timed at the slow and fast Liberty |
+| `make ber`, `make sweep`, `make search-record` | the model records: bit error rate with noise, amplitude sweep, carrier through the search, into doc/results/ (outside CI) |
+| `make plots` | the datasheet's plots from the folders of one run (PLOT_RUN), with the model's step (`make model-step`, PLOT_MODEL) |
+| `make datasheet-pdf` | build/datasheet.pdf from doc/datasheet.rst, with rst2pdf (Debian's package, not installed by .ci/run) |
 | `signoff sim signoff/wurx.toml BENCH --corner tt` | one bench at one corner |
 
 .ci/run installs what the tests need and runs `make test`.
