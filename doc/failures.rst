@@ -454,3 +454,13 @@ went from 0.146 to 0.321 mV, the offset before trim of sample 2 from 0.74 to
 0.89 mV, and the cal step of recover at ss_cold from 0.175 to 0.132 mV. The
 nodes held by pseudo-resistors drift with the solver's error, as in 1.8, so
 the longer step was not kept. The row stands in signoff/pending.
+
+8.3 The flow under make -j
+--------------------------
+In the first .ci/run of d8fe14a, sarflow stopped at once with "No rule to
+make target 2_1_floorplan.sdc": ``make test`` runs the sign-off under
+``make -j 2``, and the stock flow's make inherited the jobserver through
+MAKEFLAGS and asked for that file before the step that writes it. Run by
+hand or by ``signoff sim`` the flow had passed. sarflow now starts the
+flow's make without the calling make's variables, and ``make -j 2 sarflow``
+routes the logic as before.

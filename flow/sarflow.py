@@ -156,14 +156,17 @@ def nominal_voltage(liberty_text):
 # ==============================================================================
 # Flow
 # ==============================================================================
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "GNUMAKEFLAGS", "MAKELEVEL", "MAKEFILES", "MAKEOVERRIDES")
+
+
 def orfs_command(flow_home, work_home, *targets):
     return ["make", "--no-print-directory", f"--file={flow_home}/Makefile",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work_home}", "NUM_CORES=2", *targets]
 
 
-def orfs_variables(flow_home, work_home, names, cwd):
+def orfs_variables(flow_home, work_home, names, cwd, environment):
     result = subprocess.run(orfs_command(flow_home, work_home, *(f"print-{name}" for name in names)),
-                            cwd=cwd, capture_output=True, text=True)
+                            cwd=cwd, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"the flow's make could not be read:\n{result.stderr}")
     values = {}
@@ -214,8 +217,11 @@ def main(argv):
         shutil.rmtree(work_home)
     work_home.mkdir(parents=True)
 
-    # abc can hang on a long TMPDIR
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # abc can hang on a long TMPDIR. The flow's make must not inherit the
+    # flags of a make that runs this script: under make -j the stock flow
+    # asks for 2_1_floorplan.sdc before the step that writes it.
+    environment = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
+    environment["TMPDIR"] = "/tmp"
     names = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "OPENROAD_EXE",
              "SLOW_LIB_FILES", "FAST_LIB_FILES", "SARFLOW_TYPICAL_LIB"]
 
@@ -223,7 +229,7 @@ def main(argv):
     # make runs in the work folder, so no step writes into FLOW_HOME
     started = time.monotonic()
     try:
-        found = orfs_variables(flow_home, work_home, names, work)
+        found = orfs_variables(flow_home, work_home, names, work, environment)
         run_logged(orfs_command(flow_home, work_home, "finish"), work / "orfs.log", work, environment)
     except RuntimeError as error:
         print(f"sarflow: {error}", file=sys.stderr)
