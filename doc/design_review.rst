@@ -6,7 +6,7 @@ The plan was reviewed against the specification before design work began,
 and a second review of the plan followed; the first build was then reviewed
 from a supply ramp (section 3). Each row below is a case that held, with its
 severity, the fix that is now in the design and the test or run that covers
-it. Results come from the runs named in section 4, with the core extracted
+it. Results come from the runs named in section 5, with the core extracted
 from its layout and the other cells from their schematics unless a result
 says otherwise; a result marked pending stands in signoff/pending with its
 figure.
@@ -158,7 +158,7 @@ The first build was run from a supply ramp and with inputs above the
 specified amplitude, its decode margins were read against the .noise
 estimate, and the settle phase that followed was reviewed by reading. Each
 row below is a case of that review with the fix now in the design and the
-test or run that covers it. Results are from the runs named in section 4,
+test or run that covers it. Results are from the runs named in section 5,
 on the extracted core unless the row says schematic.
 
 .. list-table::
@@ -182,8 +182,9 @@ on the extracted core unless the row says schematic.
        across the mirror-gate filter and one across Cf, and switches extra
        compensation into the OTA. trim_sar opens the bias switches
        25 clocks after start, waits 200 clocks (SETTLE), runs the search
-       with Cf shorted, opens Cf 20 clocks after cal falls and removes the
-       extra compensation 2 clocks later, when done rises. Every switch is
+       with Cf shorted, opens Cf after the last bit while cal still shorts
+       rf_in (case M1), drops cal and removes the extra compensation
+       2 clocks later, and raises done 20 clocks after that. Every switch is
        a kit device with its well or isolated p-well on its partner node.
      - powerup, supply and ibias from 0 V in 20 us with no operating point
        (uic), host sequence, search, pattern at 30 mV, every corner (rows
@@ -278,7 +279,38 @@ on the extracted core unless the row says schematic.
        every corner (row settle_phase_margin, at least 55 deg, own).
        Result: 71.8 to 84.0 degrees over the three corners (met), and 69.3 to 81.8 degrees at the seven crossings (make crossings).
 
-4 Runs
+4 Review of the model records
+=============================
+
+The long records on the model (doc/results/model_search.rst) were read as
+a review of the sequence with a carrier present. The table gives the case
+that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - M1
+     - A carrier in the 20 clocks between cal low and the Cf release was
+       stored on Cin as the reference, so bb_out sat about 115 mV under
+       its baseline with the carrier off and every bit read as a zero for
+       seconds (model at every corner, transistors at tt, doc/failures.rst
+       4.3).
+     - serious
+     - Cf opens after the last bit while cal still shorts rf_in, cal falls
+       2 clocks later with the extra compensation, and done rises 20
+       clocks after that.
+     - make search-record, the model with trim_sar from reset and a 30 mV
+       carrier on through the sequence at three corners and keyed at
+       twelve phases at tt, with one transistor run at tt; sarbench checks
+       the order of the outputs. Result: 0 bit errors after done in all 18 model runs and in the transistor run at tt (frame 001011001100 read, trim code 14 with and without the carrier), against 5 of 5 ones lost by the transistors and the model before the fix (doc/results/model_search.rst).
+
+5 Runs
 ======
 
 Unless a result names another run, it comes from one run of ``signoff run
@@ -296,4 +328,8 @@ mismatch samples from ``make mismatch`` with the benches of 6a80a4b; each
 has its table in doc/results/ and README.md says which bench changed in
 between. The SAMPLES = 15
 figure of S3 comes from a scratch build of sarbench that is not part of the
-project.
+project. Case M1 comes from ``make search-record`` and its transistor run
+in a clean checkout of commit 6aa7db8 (doc/results/model_search.rst), and
+the cases before the fix from the same record on the working tree of
+6d75d9b, with the model of d8fe14a and
+the earlier order in trim_sar (doc/failures.rst 4.3).

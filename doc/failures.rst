@@ -453,7 +453,11 @@ more than the solver's own spread, though: the offset after trim of sample 1
 went from 0.146 to 0.321 mV, the offset before trim of sample 2 from 0.74 to
 0.89 mV, and the cal step of recover at ss_cold from 0.175 to 0.132 mV. The
 nodes held by pseudo-resistors drift with the solver's error, as in 1.8, so
-the longer step was not kept. The row stands in signoff/pending.
+the longer step was not kept. With the model bench, the flow and two more
+planted faults added, .ci/run on a clean clone of d8fe14a took 32.0
+minutes (it failed in the flow, 8.3) and on 6aa7db8 35.6 minutes, with one
+transistor run of the model records beside it at the lowest priority and
+three more over its last five minutes. The row stands in signoff/pending.
 
 8.3 The flow under make -j
 --------------------------

@@ -1,0 +1,957 @@
+==============================================================
+buckwake: wake-up receiver front end on SKY130, datasheet
+==============================================================
+
+1 Description
+=============
+
+buckwake is the analog front end of a wake-up receiver on the sky130A process.
+It takes a 13.56 MHz carrier, on-off keyed at 100 kb/s and 30 mV peak behind
+a 1 kOhm source, and delivers the sliced data to the host's logic, which
+matches an 8-bit wake pattern. The receiver runs from 1.62 V to 1.98 V between
+0 C and 70 C, draws 5.55 uA while receiving at tt (5.73 uA with its trim
+logic), and takes a 100 nA reference current and a 100 kHz sampling clock
+from the host.
+
+The carrier is AC-coupled onto the gate of a subthreshold PMOS source
+follower. A MIM hold capacitor keeps the follower's source still at the
+carrier, so the follower rectifies and its output falls while the carrier is
+on, by about the square of the carrier peak. A capacitive-feedback stage
+(Cin of 40 units of Cf) around a two-stage Miller OTA amplifies that step, with
+a pseudo-resistor across Cf setting its DC point at vref. A continuous-time
+hysteresis comparator slices the amplified envelope against a threshold
+vthr set by two pins, and a 5-bit current DAC inside the comparator cancels
+the random offset of the OTA and the comparator. A successive-approximation
+search in the trim logic (trim_sar) sets that code with the input shorted,
+after a settle sequence that closes switches across the three nodes held by
+pseudo-resistors. Every bias current is mirrored from ibias.
+
+The OTA, comparator and trim DAC form the drawn core. Figures marked
+"extracted" come from runs in which the core is simulated from its extracted
+netlist and bias, detector and baseband from their schematics. Figures marked
+"schematic" come from every cell's schematic, and figures marked "model" from
+the Verilog-A model.
+
+2 Pins
+======
+
+The host sees the pins below. The supply, ground and analog pins belong to
+the analog block (rx_analog), and clk, rst_n, start and done to the trim
+logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+   * - vss
+     - ground
+     -
+   * - rf_in
+     - input
+     - carrier from the antenna network, AC-coupled inside
+   * - ibias
+     - input
+     - reference current, 100 nA sunk by the host
+   * - clk
+     - input
+     - sampling clock, 100 kHz, rising edges at the bit centres
+   * - rst_n
+     - input
+     - reset of the trim logic, active low; closes every settle switch
+   * - start
+     - input
+     - starts the settle sequence and the trim search after reset
+   * - thr1, thr0
+     - input
+     - threshold code (section 9)
+   * - hyst_en
+     - input
+     - comparator hysteresis on when high
+   * - data
+     - output
+     - sliced data, high while the carrier is on
+   * - done
+     - output
+     - high once the sequence has ended and the receiver is listening
+
+The analog block and the trim logic are connected by the signals below,
+which the host does not drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Signal
+     - From, to
+     - Function
+   * - data (cmp)
+     - analog, logic
+     - comparator output, sampled by the logic through a synchroniser
+   * - trim[4:0]
+     - logic, analog
+     - offset-trim code, 16 at reset
+   * - cal
+     - logic, analog
+     - shorts rf_in to vss, forces threshold code 0 and hysteresis off
+   * - settle_bias
+     - logic, analog
+     - shorts the pseudo-resistors of vgb and of the detector's mirror gate
+   * - settle_cf
+     - logic, analog
+     - shorts Cf, so the baseband is a follower
+   * - settle_cc
+     - logic, analog
+     - switches extra compensation into the OTA while Cf is shorted
+
+3 Operating conditions
+======================
+
+The receiver is specified under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Reference current into ibias
+     -
+     - 100
+     -
+     - nA
+   * - Sampling clock
+     -
+     - 100
+     -
+     - kHz
+   * - Source impedance
+     -
+     - 1
+     -
+     - kOhm
+   * - Carrier frequency
+     -
+     - 13.56
+     -
+     - MHz
+   * - Data rate, on-off keying
+     -
+     - 100
+     -
+     - kb/s
+   * - Carrier peak at rf_in, every corner
+     - 30
+     -
+     - 30
+     - mV
+   * - Carrier peak at rf_in, tt only
+     - 15
+     -
+     - 30
+     - mV
+
+Every figure is given at three corners. tt is 1.8 V and 27 C. ss_cold is slow
+transistors, 1.62 V, 0 C, resistors and capacitors high. ff_hot is fast
+transistors, 1.98 V, 70 C, resistors and capacitors low.
+
+4 Results
+=========
+
+Each figure names the run that made it. The runs are listed below.
+
+- run A: ``signoff run signoff/wurx.toml`` in ``.ci/run`` (``make test``) on
+  a clean clone of commit 6aa7db8 with an empty HOME, core extracted, bias,
+  detector and baseband schematic;
+- run B: ``make schematic`` (``signoff sim signoff/wurx.toml chain
+  --schematic``) in the same ``make test``, every cell schematic;
+- run C: ``signoff run signoff/core.toml`` in the same ``make test`` (the
+  core alone: DRC, LVS, extraction and its GBW row);
+- run D: ``signoff run signoff/ota.toml`` in the same ``make test``;
+- run E: ``make mismatch``, 100 samples at tt, with the circuits and the trim
+  benches of commit 6a80a4b (doc/results/mismatch.rst);
+- run F: ``make range`` on commit 0e9aab3 (doc/results/range.rst);
+- run G: ``make crossings`` on commit 0e9aab3 (doc/results/crossings.rst);
+- run H: ``make ber``, ``make sweep`` and ``make search-record
+  model-step``, each in a clean checkout of commit 6aa7db8, on the model
+  with the cards of its own transistor block runs, and one transistor run
+  (doc/results/model_ber.rst, model_sweep.rst and model_search.rst).
+
+Runs E, F and G have the circuits of run A, but trim_sar then dropped cal
+20 clocks before it released Cf, where it now releases Cf first (section
+10). The records of run H and the model bench of run A come from the model;
+every other figure comes from the transistors. The results are listed
+below. Min and max are taken over tt, ss_cold and ff_hot where a run covers
+them, with the corner in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 9 12 8 9 14 10
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - Netlist
+     - Run
+   * - Bit errors, wake pattern at 30 mV peak
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted
+     - A
+   * - Bit errors, wake pattern at 30 mV peak
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - schematic
+     - B
+   * - Margin at 30 mV, worst one or zero
+     - 11.11 (ff_hot)
+     - 12.82
+     - 13.13 (ss_cold)
+     - sigma
+     - 6 min
+     - extracted
+     - A
+   * - Margin at 30 mV, worst one or zero
+     - 11.23 (ff_hot)
+     - 13.38
+     - 14.30 (ss_cold)
+     - sigma
+     - 6 min
+     - schematic
+     - B
+   * - Bit errors, wake pattern at 15 mV peak
+     -
+     - 0
+     -
+     - bits
+     - 0
+     - extracted
+     - A
+   * - Margin at 15 mV
+     -
+     - 4.90
+     -
+     - sigma
+     - 4.5 min
+     - extracted
+     - A
+   * - Margin at 15 mV
+     -
+     - 4.72
+     -
+     - sigma
+     - 4.5 min
+     - schematic
+     - B
+   * - Bit errors, 5 mV peak (stretch)
+     -
+     - 5
+     -
+     - bits
+     - 0
+     - extracted
+     - A
+   * - Bit error rate at 30 mV, 10,220 bits with the .noise sigma injected
+     - 0 (tt, ss_cold)
+     - 0
+     - 1 in 10,220 (ff_hot)
+     -
+     -
+     - model
+     - H
+   * - Bit error rate at 15 mV, 10,220 bits with the .noise sigma injected
+     -
+     - 0, under 2.9e-4 (95 %)
+     -
+     -
+     -
+     - model
+     - H
+   * - Supply current while receiving, analog
+     - 5.47 (ss_cold)
+     - 5.55
+     - 5.81 (ff_hot)
+     - uA
+     - 10 at tt
+     - extracted
+     - A
+   * - Baseband loop phase margin
+     - 110.8 (ss_cold)
+     - 111.4
+     - 112.8 (ff_hot)
+     - deg
+     - 55 min
+     - extracted
+     - A
+   * - Baseband loop unity-gain frequency
+     - 139.1 (ss_cold)
+     - 140.6
+     - 145.0 (ff_hot)
+     - kHz
+     -
+     - extracted
+     - A
+   * - Settle-state phase margin
+     - 71.8 (tt)
+     - 71.8
+     - 84.0 (ss_cold)
+     - deg
+     - 55 min
+     - extracted
+     - A
+   * - Bit errors after a supply ramp and the sequence
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted
+     - A
+   * - Margin after a supply ramp
+     - 11.12 (ff_hot)
+     - 12.78
+     - 13.18 (ss_cold)
+     - sigma
+     - 6 min
+     - extracted
+     - A
+   * - Bit errors after a 1 V burst and the sequence
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+     - extracted
+     - A
+   * - Bit errors with the carrier on from power-up into the search
+     -
+     - 0
+     -
+     - bits
+     - 0
+     - extracted
+     - A
+   * - Offset after trim, 20 mismatch samples
+     - 0.03
+     -
+     - 1.10
+     - mV
+     - 1.5
+     - extracted
+     - A
+   * - Offset after trim, 100 mismatch samples
+     -
+     -
+     - 1.22
+     - mV
+     - 1.5
+     - extracted
+     - E
+   * - Offset before trim, 20 samples
+     - 0.006
+     -
+     - 29.5
+     - mV
+     -
+     - extracted
+     - A
+   * - Trim range below the untrimmed trip point
+     - 32.4 (ss_cold)
+     - 35.1
+     - 39.8 (ff_hot)
+     - mV
+     - 24 min
+     - extracted
+     - A
+   * - Trim range above the untrimmed trip point
+     - 30.5 (ss_cold)
+     - 33.6
+     - 39.1 (ff_hot)
+     - mV
+     - 24 min
+     - extracted
+     - A
+   * - Widest trim step, 20 samples
+     - 2.44
+     -
+     - 3.28
+     - mV
+     -
+     - extracted
+     - A
+   * - Comparator hysteresis, full width
+     - 6.77 (ss_cold)
+     - 7.42
+     - 8.32 (ff_hot)
+     - mV
+     -
+     - extracted
+     - A
+   * - Comparator delay, 10 mV overdrive
+     - 1.12 (ss_cold)
+     - 1.14
+     - 1.42 (ff_hot)
+     - us
+     -
+     - extracted
+     - A
+   * - Detector step against the law
+     - 2.83 (ss_cold)
+     - 3.75
+     - 6.47 (ff_hot)
+     - %
+     - 10
+     - extracted
+     - A
+   * - Envelope step at the comparator input, model against transistors
+     -
+     - 1.46
+     -
+     - %
+     - 10
+     - model
+     - A
+   * - Baseband closed-loop gain, from the model bench
+     -
+     - 34.6
+     -
+     - V/V
+     - 30 to 50
+     - extracted
+     - A
+   * - cal step on bb_out, done against before start
+     - 0.071 (tt)
+     - 0.071
+     - 0.244 (ff_hot)
+     - mV
+     - 0.5
+     - extracted
+     - A
+   * - Step of bb_out at the Cf release, through done
+     - 0.068 (tt)
+     - 0.068
+     - 0.244 (ff_hot)
+     - mV
+     - 0.3
+     - extracted
+     - A
+   * - Residual of vgb and of the mirror gate at bb_out
+     -
+     - 0.003, 0.019
+     - 0.031, 0.043 (ss_cold)
+     - mV
+     - 0.1
+     - extracted
+     - A
+   * - Drift of bb_out over 50 ms after the sequence
+     -
+     - 0.035
+     - 0.134 (ff_hot)
+     - mV
+     - 0.3
+     - extracted
+     - A
+   * - gmin agreement of inm and bb_out
+     -
+     -
+     - 0.0001, 0.045 (ss_cold)
+     - mV
+     - 0.1
+     - extracted
+     - A
+   * - Baseline against vref at the operating point
+     - 0.74 (ff_hot)
+     -
+     - 1.67 (ss_cold)
+     - mV
+     - 3
+     - extracted
+     - A
+   * - Pseudo-resistor current at 200 mV
+     - 0.012 (ss_cold)
+     - 0.26
+     - 13.3 (ff_hot)
+     - pA
+     - 10
+     - schematic
+     - A
+
+The step at the Cf release is now read from just before the release to
+10 us after done, so it also holds the cal edge, which falls 2 clocks after
+the release. The decoded pattern at tt is shown below for both carrier
+peaks (run A, extracted core).
+
+.. image:: plots/pattern_tt.png
+
+The loop gain of the baseband stage, broken at the OTA output by a Tian probe
+with its feedback network and the comparator as load, is shown below (run A,
+extracted core).
+
+.. image:: plots/loop_gain.png
+
+The trim logic through the kit's stock OpenROAD flow on sky130hd gives the
+figures below (sarflow in run A). Setup and hold are timed once at each
+corner with that corner's Liberty alone and a 5 % derate on cells and
+nets: ss_n40C_1v60 as the slow corner and ff_100C_1v95 as the fast one,
+the kit's nearest views to the receiver's corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Parameter
+     - Value
+     - Unit
+     - Limit
+   * - Routing violations
+     - 0
+     -
+     - 0
+   * - Setup slack, slow corner
+     - 7,997.4
+     - ns
+     - 0 min
+   * - Hold slack, slow corner
+     - 0.635
+     - ns
+     - 0 min
+   * - Setup slack, fast corner
+     - 7,999.0
+     - ns
+     - 0 min
+   * - Hold slack, fast corner
+     - 0.167
+     - ns
+     - 0 min
+   * - Standard cells, without fill and tap cells
+     - 253
+     -
+     -
+   * - Cell area
+     - 2,566
+     - um2
+     -
+   * - Power in the hold state, 100 kHz clock, tt 1.8 V Liberty
+     - 0.323
+     - uW
+     -
+
+The logic's own bench, 1000 searches around a behavioural comparator with
+offset and noise, ends none of its searches above 1.5 mV and checks the
+order of every output, and its reset test in Icarus leaves no output
+unknown (run A). The setup slack is large because the logic runs on the
+host's 100 kHz clock.
+
+5 Detector
+==========
+
+The step at the comparator input grows with about the square of the carrier
+peak. The transistor points below are the held ones of the chain runs at tt
+(bb_out at the centre of the second of two ones against the idle bits, run
+A, extracted core), and the curve is the model's law with the card of the tt
+model bench (run H).
+
+.. image:: plots/detector_step.png
+
+The detector's own step at det_out, with the baseband as load, is listed
+below (detlaw, run A, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Carrier peak
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 30 mV
+     - 3.73 mV
+     - 3.40 mV
+     - 2.99 mV
+   * - 15 mV
+     - 0.95 mV
+     - 0.86 mV
+     - 0.76 mV
+
+6 Supply current by block
+=========================
+
+The current of each leaf at rest at tt is listed below (biascur, run A,
+extracted core), with the trim logic's from the flow's power report
+(sarflow, run A). The baseband stage draws no supply current of its own,
+since its OTA is part of the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Current (uA)
+     - Run
+   * - bias
+     - 0.438
+     - A
+   * - detector
+     - 0.547
+     - A
+   * - core (OTA, comparator, trim DAC)
+     - 4.543
+     - A
+   * - analog total at rest
+     - 5.528
+     - A
+   * - analog total while receiving, 30 mV
+     - 5.55
+     - A
+   * - trim logic in the hold state, 100 kHz clock
+     - 0.18
+     - A (flow)
+   * - total while receiving
+     - 5.73
+     - A
+
+The chain runs co-simulate the trim logic, which draws nothing from vdd
+there, so the row of the specification (supply current while receiving,
+10 uA at tt) holds the analog figure. The logic's current is the flow's
+power at the typical Liberty divided by 1.8 V, and is almost all clock: the
+registers' clock pins and the clock tree switch at 100 kHz while the code is
+held. It is over the 0.01 uA that the budget gave the logic. A clock gate
+that stops the registers in the hold state, with only the start
+synchroniser clocked, would remove most of it, and is not built.
+
+7 Noise
+=======
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every noise figure here is a .noise estimate. The noise at the
+comparator input in the receive state, integrated to 300 kHz, is 2.63 mV rms
+at tt (bbnoise, run A, extracted core), against a budget of 2.0 mV, of which
+vref contributes 0.24 mV. The receive-state noise of the chain runs gives
+2.62, 2.55 and 2.83 mV at tt, ss_cold and ff_hot (run A). The margins in
+sigma of section 4 divide the distance of the worst one and the worst zero
+from their trip points by these figures, and the bit error records of run H
+inject them at the comparator input of the model.
+
+8 Area
+======
+
+The areas are listed below. The core is drawn and the trim logic is placed
+and routed. The other leaves are estimated from the drawn areas of their
+devices (transistors, MIM capacitors and resistors) with no spacing or
+wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - core (OTA, comparator, trim DAC)
+     - 8,734
+     - drawn, run C
+   * - trim logic
+     - 2,566
+     - cell area from the flow, run A
+   * - bias
+     - 22,544
+     - estimate from devices
+   * - detector
+     - 6,303
+     - estimate from devices
+   * - baseband
+     - 4,046
+     - estimate from devices
+
+.. image:: plots/core_layout.png
+   :height: 9cm
+
+9 Threshold codes and input range
+=================================
+
+The threshold vthr sits above vref by the tap of a res_high_po ladder that
+thr1 and thr0 select. The taps below are those of the model bench at tt
+(run A, bias schematic, core extracted). While cal is high the threshold is
+code 0 whatever the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 12 50
+
+   * - Code
+     - thr1, thr0
+     - vthr - vref (mV)
+     - hyst_en
+     - Use
+   * - 0
+     - 0, 0
+     - 0
+     -
+     - trim search only
+   * - 1
+     - 0, 1
+     - 13.5
+     - low
+     - carrier peak from 15 to 20 mV: 0 bit errors and 4.90 sigma at 15 mV at tt (run A)
+   * - 2
+     - 1, 0
+     - 22.0
+     -
+     - not rated, no run
+   * - 3
+     - 1, 1
+     - 44.0
+     - high
+     - carrier peak of 30 mV at every corner: 0 bit errors, 11.11 sigma worst (run A)
+
+Code 3 is used at 30 mV because at code 2 the zeros reach only about 4.5
+sigma at ff_hot. With code 3 and hysteresis on, the pattern decodes from
+30 mV up to 500 mV at tt and ff_hot, but at ss_cold a 60 mV carrier loses a
+lone zero after a one (run F), so the rated input range is 30 mV peak only,
+against an aim of 300 mV.
+
+The bit error records of the model (run H) are listed below, each over
+10,220 bits of PRBS-9 with the corner's .noise sigma injected at the
+comparator input. A long random stream is harder than the wake pattern: it
+keeps the carrier on half of the time, and where the high-pass of the
+pseudo-resistor is fastest (3.6 Hz at ff_hot) the baseline sinks towards
+half the step over the record, so ones are lost late in it. The wake
+pattern is a single frame after idle, which leaves the baseline at rest.
+
+The table gives the bit errors of each run of the amplitude sweep
+(``make sweep``, run H, doc/results/model_sweep.rst), out of 10,220 bits.
+At 30 mV and code 3 the bit error record (``make ber``, another seed) gives
+0 errors at tt and ss_cold and 1 at ff_hot, and at 15 mV and code 1 at tt
+0 errors (doc/results/model_ber.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Peak (mV)
+     - Code 1, tt
+     - Code 1, ss_cold
+     - Code 1, ff_hot
+     - Code 3, tt
+     - Code 3, ss_cold
+     - Code 3, ff_hot
+   * - 5
+     - 5120
+     - 5120
+     - 5120
+     - not run
+     - not run
+     - not run
+   * - 7.5
+     - 5120
+     - 5110
+     - 5120
+     - not run
+     - not run
+     - not run
+   * - 10
+     - 4132
+     - 2627
+     - 5045
+     - not run
+     - not run
+     - not run
+   * - 12.5
+     - 51
+     - 1
+     - 3681
+     - not run
+     - not run
+     - not run
+   * - 15
+     - 0
+     - 0
+     - 1101
+     - not run
+     - not run
+     - not run
+   * - 20
+     - 0
+     - 0
+     - 1
+     - 588
+     - 19
+     - 4960
+   * - 25
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2258
+   * - 30
+     - 0
+     - 6
+     - 0
+     - 0
+     - 0
+     - 9
+
+Code 1 serves 15 to 30 mV at tt and ss_cold, but at ff_hot, where its tap
+is lowest against the step, only from 20 mV; code 3 serves 25 and 30 mV
+at tt and ss_cold and 30 mV at ff_hot, where the record loses 9 ones in
+10,220 to the sinking baseline. The transistor rows hold the wake pattern
+itself, which these records do not replace.
+
+10 Power-up, trim and recovery
+==============================
+
+After power-up, vgb, the detector's mirror gate and the baseband's inverting
+node are held only by pseudo-resistors of picoamperes, so none of them
+settles by itself. The host must therefore run the sequence below after every
+power-up and after every overload.
+
+1. Hold rst_n low while vdd and ibias come up. The powerup bench ramps both
+   in 20 us and holds rst_n low for 500 us after the ramp. Shorter holds were
+   not simulated. rst_n is released from a host register on the rising edge
+   of clk, since trim_sar has no reset synchroniser of its own.
+2. Pulse start high for at least one clock period (the testbenches hold it
+   for 40 us).
+3. Wait for done. It rises 3.545 ms after start at 100 kHz at every corner
+   (chain, search_ms, run A). The receiver is listening from then on.
+
+The phases after start are listed below, in clock periods of 10 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Phase
+     - Clocks
+     - State
+   * - start synchroniser and first transition
+     - about 4
+     - every settle switch closed, cal high
+   * - bias release
+     - 25
+     - settle_bias falls, vgb and mirror gate free
+   * - settling of the held nodes
+     - 200
+     - baseband a follower, input shorted
+   * - trim search, 5 bits
+     - 105
+     - 21 clocks a bit, majority of 19 samples
+   * - Cf release to cal low
+     - 2
+     - settle_cf falls with rf_in still shorted
+   * - cal low to done
+     - 20
+     - extra OTA compensation out, threshold and hysteresis back to the pins
+
+The trim search nulls the offset of the OTA and comparator as seen at the
+comparator input. While cal is high, rf_in is shorted to vss, the threshold
+is code 0 and hysteresis is off, and the baseband is a follower with Cf
+shorted, so bb_out sits at its receive baseline. The search starts from code
+16 and decides the bits from the most significant down. Each trial bit is
+applied, two clocks pass for the synchroniser, and the bit is kept when at
+least 10 of the next 19 comparator samples are high. During cal a rounding
+cell lowers the trip point by half a trim step and returns after cal, so the
+held code trips within half a step of the null. The code is held until the
+next reset, and start is ignored until then.
+
+Cf is released while cal still shorts rf_in, so Cin stores the det_out of no
+carrier even when a carrier is present during the sequence. A carrier is
+then harmless at any point of it: the model with trim_sar decodes the frame
+after done with the carrier on through the whole sequence at every corner
+and keyed at each of twelve phases at tt, and the transistors agree at tt
+(frame read 001011001100 with no bit error by the transistors and by the
+model, trim code 14 in both, run H). When cal fell 20 clocks before the release, as
+it did before, a carrier in those clocks was stored and the receiver read
+every bit as a zero for seconds (doc/failures.rst 4.3).
+
+The power-up at tt is shown below, from the supply ramp through the settle
+sequence and the search to the pattern at 30 mV (run A, extracted core). The
+wave is sampled every 2 us.
+
+.. image:: plots/powerup_tt.png
+
+The comparator's trip point at each trim code, with hysteresis off, is shown
+below (trimrange, run A, extracted core).
+
+.. image:: plots/trim_trips.png
+
+A burst far above the rated input rails bb_out and leaves charge on Cf that
+bleeds off over seconds, so later zeros can read as ones. The same sequence
+recovers the receiver: rst_n low (20 us in the recover bench), then start.
+After a 1 V burst the pattern at 30 mV decodes with no bit error at every
+corner (recover, run A).
+
+11 Corner crossings
+===================
+
+Each block's shortest bench was run once outside CI at seven corners where
+the ranges of process, supply and temperature cross (run G). Of 182 rows, 6
+were missed: the pseudo-resistor current (13.3 pA at ss_hot_lv, ff_hot_lv
+and ff_passhigh), the agreement of bb_out at two values of gmin (0.146 mV at
+ff_cold_hv, 0.138 mV at ss_passlow), and the OTA's second pole (2.03 GBW at
+ss_passlow, where the baseband loop keeps 109.8 deg).
+
+12 Limits not met
+=================
+
+The rows below are not met. Each is given with its best figure and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 25 15
+
+   * - Row
+     - Limit
+     - Best figure
+     - Run
+   * - Noise at the comparator input, .noise estimate, tt
+     - 2.0 mV
+     - 2.63 mV
+     - A
+   * - Pseudo-resistor current at 200 mV, ff_hot
+     - 10 pA
+     - 13.3 pA
+     - A
+   * - Bit errors at 5 mV peak, tt (stretch)
+     - 0
+     - 5
+     - A
+   * - Supply current while receiving, tt (stretch)
+     - 5 uA
+     - 5.55 uA
+     - A
+   * - Rated input range, every corner
+     - aim of 300 mV
+     - 30 mV
+     - F
+   * - Crossings (section 11)
+     - as the rows
+     - 6 of 182 missed
+     - G

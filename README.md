@@ -10,8 +10,10 @@ sampling clock from the host, and draws about 5.5 uA while receiving.
 Every block is a hand-written transistor netlist. The core (OTA, comparator
 and trim DAC) is drawn by layout/core.py and simulated from its extracted
 netlist; bias, detector and baseband are simulated as schematics with
-junction areas and estimated wire loads. The Verilog-A model, the trim logic
-through the kit's flow and the datasheet come later.
+junction areas and estimated wire loads. A Verilog-A model takes its
+parameters from block runs at each corner and carries the records too long
+for the transistors. The trim logic is routed on sky130_fd_sc_hd by the
+kit's OpenROAD flow, and doc/datasheet.rst is the datasheet.
 
 ## 1 Block diagram
 
@@ -182,16 +184,18 @@ its row. tt is 1.8 V and 27 C; ss_cold 1.62 V, 0 C, resistors and capacitors
 high; ff_hot 1.98 V, 70 C, resistors and capacitors low. "Extracted" means
 the core cell is simulated from the netlist that `signoff run` extracts from
 build/gds/core.gds, with bias, detector and baseband from their schematics;
-"schematic" means every cell from its schematic. Nothing here comes from the
-model, which is not built yet. The runs are:
+"schematic" means every cell from its schematic; "model" means the
+Verilog-A model with the parameters of its own transistor block runs. The
+runs are:
 
 - run A: `signoff run signoff/wurx.toml` in `.ci/run` (`make test`) on a
-  clean clone of commit 6a80a4b, 2026-12-26, with an empty HOME (every row
-  of the specification and the project's own rows);
+  clean clone of commit 6aa7db8, 2026-12-26, with an empty HOME (every row
+  of the specification and the project's own rows, the model bench, the
+  flow and the three planted faults of this configuration);
 - run B: `make schematic` (`signoff sim signoff/wurx.toml chain
   --schematic`) in the same `make test`;
 - run C: `signoff run signoff/core.toml` in the same `make test` (the core
-  alone: DRC, LVS, extraction and its row);
+  alone: DRC, LVS, extraction, its row and the planted layout fault);
 - run D: `signoff run signoff/ota.toml` in the same `make test` (the OTA's
   design rules, schematic);
 - run E: `make mismatch`, 100 samples at tt, with the circuits and the
@@ -199,68 +203,81 @@ model, which is not built yet. The runs are:
   signoff sim stopped samples 1 to 5 and 86 to 90 at its 30-minute limit
   while other runs loaded the machine, and its own verdict in that file
   says so; those ten were then run again from their own decks with the
-  command signoff sim had used (run.log.cmd of each), and sample 1 gave the
-  offsets of run A's sample 1;
+  command signoff sim had used (run.log.cmd of each);
 - run F: `make range` on commit 0e9aab3 (doc/results/range.rst);
-- run G: `make crossings` on commit 0e9aab3 (doc/results/crossings.rst).
+- run G: `make crossings` on commit 0e9aab3 (doc/results/crossings.rst);
+- run H: `make ber`, `make sweep` and `make search-record model-step`,
+  each in a clean checkout of commit 6aa7db8: the model with trim_sar in
+  Icarus, and one transistor run at tt
+  (doc/results/model_ber.rst, model_sweep.rst and model_search.rst).
 
-Runs E, F and G have the circuits of run A. Commit b1a874a, after 0e9aab3,
-changed two benches. The trimrange sweep is now centred on bb_out
-(doc/failures.rst 3.8); run G used the earlier sweep without mismatch,
-where the centring moves the range at tt by 0.03 mV. The noise run behind
-the margins in sigma now starts from the follower state's operating point
-(doc/failures.rst 5.5). 12 of the 21 runs of F ran after that change was in
-the tree and 9 before; all 21 give the noise of run A at their corner
-(2.624, 2.547 and 2.825 mV at tt, ss_cold and ff_hot).
+Runs E, F and G have the circuits of run A, but then trim_sar dropped cal
+20 clocks before it released Cf; it now releases Cf first (section 2,
+doc/failures.rst 4.3). Between them the trimrange sweep was centred on
+bb_out (doc/failures.rst 3.8) and the receive-state noise run was moved to
+the follower's operating point (doc/failures.rst 5.5); all 21 runs of F
+give the noise of run A at their corner (2.624, 2.547 and 2.825 mV at tt,
+ss_cold and ff_hot).
 
 | Row | Limit | Result | Corners | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
 | Bit errors, 30 mV peak | 0 | 0 | tt, ss_cold, ff_hot | extracted | A | met |
 | Bit errors, 30 mV peak | 0 | 0 | tt, ss_cold, ff_hot | schematic | B | met |
-| Margin at 30 mV (own) | 6 sigma min | 10.99 sigma (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
-| Margin at 30 mV (own) | 6 sigma min | 11.43 sigma (ff_hot) | tt, ss_cold, ff_hot | schematic | B | met |
+| Margin at 30 mV (own) | 6 sigma min | 11.11 sigma (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Margin at 30 mV (own) | 6 sigma min | 11.23 sigma (ff_hot) | tt, ss_cold, ff_hot | schematic | B | met |
 | Bit errors, 15 mV peak | 0 | 0 | tt | extracted | A | met |
 | Bit errors, 15 mV peak | 0 | 0 | tt | schematic | B | met |
-| Margin at 15 mV (own) | 4.5 sigma min | 4.92 sigma | tt | extracted | A | met |
-| Margin at 15 mV (own) | 4.5 sigma min | 4.68 sigma | tt | schematic | B | met |
+| Margin at 15 mV (own) | 4.5 sigma min | 4.90 sigma | tt | extracted | A | met |
+| Margin at 15 mV (own) | 4.5 sigma min | 4.72 sigma | tt | schematic | B | met |
 | Bit errors, 5 mV peak, stretch | 0 | 5 | tt | extracted | A | missed (stretch) |
+| Bit error rate, 30 mV, 10,220 bits with noise (record) | reported | 0 in 10,220 at tt and ss_cold, 1 in 10,220 at ff_hot | tt, ss_cold, ff_hot | model | H | reported |
+| Bit error rate, 15 mV, 10,220 bits with noise (record) | reported | 0 in 10,220 (under 2.9e-4 at 95 %) | tt | model | H | reported |
+| Carrier through the whole sequence (record) | 0 | 0 bit errors after done in 18 model runs (every corner, 12 phases of a keyed carrier at tt) and in the transistor run at tt, trim code unchanged | tt, ss_cold, ff_hot | model, extracted at tt | H | met |
 | Supply current while receiving | 10 uA | 5.55 uA | tt | extracted | A | met |
 | Supply current, stretch | 5 uA | 5.55 uA | tt | extracted | A | missed (stretch) |
+| Trim logic in the hold state (flow) | reported | 0.18 uA | tt Liberty | routed | A | reported |
 | Loop phase margin | 55 deg min | 110.8 deg (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
 | Settle-state phase margin (own) | 55 deg min | 71.8 deg (tt) | tt, ss_cold, ff_hot | extracted | A | met |
 | Bit errors after a supply ramp (own) | 0 | 0 | tt, ss_cold, ff_hot | extracted | A | met |
-| Margin after a supply ramp (own) | 6 sigma min | 11.13 sigma (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Margin after a supply ramp (own) | 6 sigma min | 11.12 sigma (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
 | Bit errors after a 1 V burst and the recovery sequence (own) | 0 | 0 | tt, ss_cold, ff_hot | extracted | A | met |
-| Cf release step on bb_out (own) | 0.3 mV | 0.185 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
-| Residual of vgb and of the mirror gate at bb_out (own) | 0.1 mV | 0.033 and 0.057 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
-| Drift of bb_out over 50 ms after release (own) | 0.3 mV | 0.126 mV (ff_hot) | tt, ff_hot | extracted | A | met |
-| Offset after trim, 20 mismatch samples | 1.5 mV | 1.11 mV | tt | extracted | A | met |
+| Carrier from power-up into the search (own) | 0 | 0 | tt | extracted | A | met |
+| Cf release step on bb_out, through done (own) | 0.3 mV | 0.244 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Residual of vgb and of the mirror gate at bb_out (own) | 0.1 mV | 0.031 and 0.043 mV (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
+| Drift of bb_out over 50 ms after release (own) | 0.3 mV | 0.134 mV (ff_hot) | tt, ff_hot | extracted | A | met |
+| Offset after trim, 20 mismatch samples | 1.5 mV | 1.10 mV | tt | extracted | A | met |
 | Offset before trim, 20 samples | reported | 0.006 to 29.5 mV | tt | extracted | A | reported |
 | Offset after trim, 100 mismatch samples | 1.5 mV | 1.22 mV, 0 of 100 above the limit | tt | extracted | E | met |
 | Offset before trim, 100 samples, against the trim range at ss_cold | inside the range | 29.5 mV worst, mean + 3 sigma 30.5 mV, range 32.4 mV down: 3.0 and 2.0 mV to spare | tt (range at ss_cold) | extracted | E | met |
 | Widest trim step, 20 samples, stretch | reported | 2.44 to 3.28 mV | tt | extracted | A | reported |
 | Trim range down and up | 24 mV min | 32.4 and 30.5 mV (ss_cold) | tt, ss_cold, ff_hot | extracted | A | met |
 | Detector step against the law (own) | 10 % | 6.5 % (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
-| cal step on bb_out (own) | 0.5 mV | 0.185 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
+| Envelope step, model against transistors | 10 % | 1.46 % | tt | model, extracted | A | met |
+| Baseband closed-loop gain from the model bench (own) | 30 to 50 | 34.6 | tt | extracted | A | met |
+| cal step on bb_out (own) | 0.5 mV | 0.244 mV (ff_hot) | tt, ss_cold, ff_hot | extracted | A | met |
 | Noise at the comparator input, .noise estimate (own) | 2.0 mV | 2.63 mV | tt | extracted | A | pending |
 | vref share of that noise (own) | 1.0 mV | 0.24 mV | tt | extracted | A | met |
 | Searches above 1.5 mV with the follower's noise (own) | 1 % | 0 % | logic bench | (logic) | A | met |
+| Trim logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | logic | (logic) | A | met |
+| Trim logic routed, violations | 0 | 0 | slow and fast Liberty | routed | A | met |
+| Trim logic setup and hold slack, 5 % derate | 0 ns min | setup 7,997.4 ns (slow), hold 0.167 ns (fast) | slow and fast Liberty | routed | A | met |
 | gmin agreement of inm and bb_out (own) | 0.1 mV | 0.0001 and 0.045 mV (ss_cold) | ss_cold, ff_hot | extracted | A | met |
 | Baseline against vref at the operating point (own) | 3 mV | 1.67 mV (ss_cold) | ss_cold, ff_hot | extracted | A | met |
 | Pseudo-resistor current at 200 mV (own) | 10 pA | 13.3 pA (ff_hot) | tt, ss_cold, ff_hot | schematic (baseband alone) | A | pending |
-| Carrier from power-up into the search (own) | 0 | 0 | tt | extracted | A | met |
 | OTA gm2/gm1 and second pole over GBW (own) | 10 and 2.2 min | 11.0 and 2.38 (ff_hot) | tt, ss_cold, ff_hot | schematic | D | met |
 | OTA GBW into 0.25 pF, core alone (own) | 4.0 MHz min | 4.24 MHz (ss_cold) | tt, ss_cold, ff_hot | extracted | C | met |
-| Core DRC (KLayout and Magic), LVS, extraction | pass | pass, 205 devices | | layout | C | met |
+| Core DRC (KLayout and Magic), LVS, extraction | pass | pass | | layout | C | met |
+| Planted faults | each caught | 4 of 4: pseudo-resistor well, Cf length, inverted decision (A), DAC unit swap (C) | | | A, C | met |
 | Rated input range, zero bit errors (record) | aim 300 mV | 30 mV: ss_cold loses a bit at 60 mV; tt and ff_hot decode to 500 mV | tt, ss_cold, ff_hot | extracted | F | pending |
 | Crossings of the specification's ranges | rows as above | 6 rows missed of 182 | 7 crossings | extracted core, OTA schematic | G | pending |
-| Model step, trim logic routing and slack | see limits | not built | | | | pending |
 
-The decoded pattern at tt and 30 mV is shown in doc/plots/chain_tt.png,
-drawn by scripts/plot_chain.py from the chain run at tt of run A (extracted
-core; `make` draws it again from a run of its own), and the drawn core in
-doc/plots/core_layout.png, written by `make layout-plot` from
-build/gds/core.gds.
+The datasheet (doc/datasheet.rst, `make datasheet-pdf`) gives these
+figures with their minimum, typical and maximum over the corners, and its
+plots in doc/plots/ are drawn by scripts/plot_datasheet.py (`make plots`)
+from the folders of run A and the model's step of run H. The decoded
+pattern at tt and 30 mV of doc/plots/chain_tt.png is drawn by
+scripts/plot_chain.py (`make`), and the drawn core of
+doc/plots/core_layout.png by `make layout-plot` from build/gds/core.gds.
 
 ### Area
 
@@ -292,16 +309,26 @@ The table lists where each part lives.
 
 The project needs `signoff`, the tested sign-off command of this team
 (`signoff help`), together with ngspice 45 with its Icarus bridge, Icarus
-Verilog, Yosys, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT.
+Verilog, OpenVAF, Yosys, OpenROAD with the OpenROAD flow scripts under
+FLOW_HOME, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT.
 `signoff run signoff/wurx.toml` simulates every bench at the corners of the
-locked limits and holds each figure to its row; `signoff run
+locked limits and holds each figure to its row, runs the model bench and
+the flow, and applies three planted faults (tests/faults/): the
+pseudo-resistor's well on a rail (row baseline), Cf drawn at twice its
+length (row baseband_gain, a parameter of the model) and the trim
+decision turned round (row trim_logic_bench). `signoff run
 signoff/core.toml` checks the drawn core (DRC in KLayout and Magic, LVS,
-extraction) and its row. Its last line is the verdict, and only SIGNOFF PASS
-is signed off. While rows stand in signoff/pending the verdict is SIGNOFF
-OPEN, which is not a sign-off. signoff/pending is the one list of what is
-not met or not built yet, each with its reason, and `make test` prints it.
-`.ci/run` on a clean clone of commit 6a80a4b took 41.2 minutes on 8 cores,
-over the 30 minutes it is held to (ci_time in that list).
+extraction), its row and the fourth fault, two DAC units swapped in the
+layout (LVS). Its last line is the verdict, and only SIGNOFF PASS is signed
+off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, which
+is not a sign-off. signoff/pending is the one list of what is not met or
+not built yet, each with its reason, and `make test` prints it.
+.ci/run on a clean clone of commit 6aa7db8 with an empty HOME took 35.6
+minutes on 8 cores (2137 s), over the 30 minutes it is held to (ci_time in
+that list). One transistor run of the model records ran beside it at the
+lowest priority throughout, and three record runs over its last five
+minutes. The run before it, on d8fe14a, took 32.0 minutes and failed only in
+the flow (doc/failures.rst 8.3).
 
 ## 6 Use
 
