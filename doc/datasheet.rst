@@ -885,10 +885,13 @@ Cf is released while cal still shorts rf_in, so Cin stores the det_out of no
 carrier even when a carrier is present during the sequence. A carrier is
 then harmless at any point of it: the model with trim_sar decodes the frame
 after done with the carrier on through the whole sequence at every corner
-and keyed at each of twelve phases at tt, and the transistors agree at tt
-(frame read 001011001100 with no bit error by the transistors and by the
-model, trim code 14 in both, run H). When cal fell 20 clocks before the release, as
-it did before, a carrier in those clocks was stored and the receiver read
+and keyed at each of twelve phases at tt (run H). The transistor run at tt
+read the frame 001011001100 with the same trim code 14, but the same deck
+run again on the same files shows a d_cosim error (time reversal in the
+Icarus shim at 3.575 ms, where the carrier's short steps meet the Cf
+release), for which signoff sim voids a run, so the transistor check stands
+open in signoff/pending. When cal fell 20 clocks before the release, as it
+did before, a carrier in those clocks was stored and the receiver read
 every bit as a zero for seconds (doc/failures.rst 4.3).
 
 The power-up at tt is shown below, from the supply ramp through the settle

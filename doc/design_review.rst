@@ -308,7 +308,7 @@ that held.
      - make search-record, the model with trim_sar from reset and a 30 mV
        carrier on through the sequence at three corners and keyed at
        twelve phases at tt, with one transistor run at tt; sarbench checks
-       the order of the outputs. Result: 0 bit errors after done in all 18 model runs and in the transistor run at tt (frame 001011001100 read, trim code 14 with and without the carrier), against 5 of 5 ones lost by the transistors and the model before the fix (doc/results/model_search.rst).
+       the order of the outputs. Result: 0 bit errors after done in all 18 model runs (trim code 14 with and without the carrier), against 5 of 5 ones lost by the transistors and the model before the fix (doc/results/model_search.rst). The transistor run at tt after the fix read the frame 001011001100, but the same deck run again on the same files shows a d_cosim error (time reversal in the Icarus shim at 3.575 ms), for which signoff sim voids a run, as the run before the fix showed too; that check stands open (carrier_through_search in signoff/pending).
 
 5 Runs
 ======

@@ -232,7 +232,7 @@ ss_cold and ff_hot).
 | Bit errors, 5 mV peak, stretch | 0 | 5 | tt | extracted | A | missed (stretch) |
 | Bit error rate, 30 mV, 10,220 bits with noise (record) | reported | 0 in 10,220 at tt and ss_cold, 1 in 10,220 at ff_hot | tt, ss_cold, ff_hot | model | H | reported |
 | Bit error rate, 15 mV, 10,220 bits with noise (record) | reported | 0 in 10,220 (under 2.9e-4 at 95 %) | tt | model | H | reported |
-| Carrier through the whole sequence (record) | 0 | 0 bit errors after done in 18 model runs (every corner, 12 phases of a keyed carrier at tt) and in the transistor run at tt, trim code unchanged | tt, ss_cold, ff_hot | model, extracted at tt | H | met |
+| Carrier through the whole sequence (record) | 0 | 0 bit errors after done in 18 model runs (every corner, 12 phases of a keyed carrier at tt), trim code unchanged; the transistor run at tt read the frame too but hit a d_cosim error that voids it | tt, ss_cold, ff_hot | model, extracted at tt | H | model met, transistors pending |
 | Supply current while receiving | 10 uA | 5.55 uA | tt | extracted | A | met |
 | Supply current, stretch | 5 uA | 5.55 uA | tt | extracted | A | missed (stretch) |
 | Trim logic in the hold state (flow) | reported | 0.18 uA | tt Liberty | routed | A | reported |
