@@ -468,3 +468,16 @@ MAKEFLAGS and asked for that file before the step that writes it. Run by
 hand or by ``signoff sim`` the flow had passed. sarflow now starts the
 flow's make without the calling make's variables, and ``make -j 2 sarflow``
 routes the logic as before.
+
+8.4 A voided transistor run read as a result
+--------------------------------------------
+The transistor run of ``make search-record`` keeps the 30 mV carrier on
+until two bits before the pattern, past the Cf release and done. Its short
+steps meet the release edge at 3.575 ms, where ngspice reports "time
+reversal in Icarus Shim VPI" from d_cosim, and signoff sim voids the run.
+scripts/model_records.py read the figures from the run's log without
+looking at that verdict, so doc/results/model_search.rst gives transistor
+figures from a voided run (seen in the same deck run on the files of
+6d75d9b and of 6aa7db8). The fix, a carrier that stops a bit before done
+and a script that fails on signoff's verdict, is not in this commit, and
+carrier_through_search stands in signoff/pending.
