@@ -43,8 +43,8 @@ def dac_sinks():
 
 
 BLOCKS = {
-    "ota_tail": lambda: ota_units("Xtail", "tail", 9),
-    "ota_sink": lambda: ota_units("Xsink", "out", 65),
+    "ota_tail": lambda: ota_units("Xtail", "tail", 10),
+    "ota_sink": lambda: ota_units("Xsink", "out", 72),
     "dac_reference": lambda: [dac_unit(f"Xref{k}", "ib") for k in range(1, 9)],
     "dac_sinks": dac_sinks,
 }

@@ -919,7 +919,9 @@ the ranges of process, supply and temperature cross (run G). Of 182 rows, 6
 were missed: the pseudo-resistor current (13.3 pA at ss_hot_lv, ff_hot_lv
 and ff_passhigh), the agreement of bb_out at two values of gmin (0.146 mV at
 ff_cold_hv, 0.138 mV at ss_passlow), and the OTA's second pole (2.03 GBW at
-ss_passlow, where the baseband loop keeps 109.8 deg).
+ss_passlow, where the baseband loop keeps 109.8 deg). The OTA was resized
+after that run, and its second pole now sits at 2.38 GBW at ss_passlow on
+the schematic (doc/failures.rst 6.3).
 
 12 Limits not met
 =================

@@ -363,8 +363,9 @@ of that commit kept their figures.
 6 Corner crossings
 ==================
 
-The rows below were missed by ``make crossings`` on commit 0e9aab3 (doc/results/crossings.rst)
-and are not mended; each stands in signoff/pending.
+The rows below were missed by ``make crossings`` on commit 0e9aab3 (doc/results/crossings.rst).
+Those of 6.1 and 6.2 are not mended and stand in signoff/pending, while the
+OTA of 6.3 was resized until its row held at every corner and crossing.
 
 6.1 gmin agreement at the cold crossings
 ----------------------------------------
@@ -386,11 +387,102 @@ conducts from inm to its well on bb_out at 70 C whatever the process.
 The second pole fell to 2.03 GBW at ss_passlow (ss transistors, 1.62 V,
 0 C, capacitors low) against 2.2, with 58.8 degrees of open-loop phase
 margin into 0.25 pF. The low MIM corner cuts Cc and so raises the GBW to
-5.9 MHz, while the load of the bench, an ideal capacitor, does not move. The baseband loop at
-the same corner keeps 109.8 degrees and the settle-state loop 81.8 degrees
-(loop and loopsettle in the same run), so the receiver stays stable there.
-A larger Cc would lower the GBW at ff_passhigh, already 3.7 MHz, and was
-not tried.
+5.9 MHz, while the load of the bench, an ideal capacitor, does not move. The
+baseband loop at the same corner kept 109.8 degrees and the settle-state loop
+81.8 degrees, so the receiver stayed stable there.
+
+Read from the phase at GBW, the ratio is set by more than gm2 over the
+output load. Part of the lag comes from the charge of the input pair, which
+falls as Cc grows against the pair's gate area, and part from the load
+mirror. Cc alone cannot be raised by much, because the extracted core's GBW
+at ss_cold (coreol, 4.24 MHz) stands only 6 % above its 4.0 MHz row, and gm1
+cannot be raised without gm2, because gm2/gm1 was 10.87 at ff_hot_lv.
+
+Each attempt was a change of cells/ota.spice run with ``signoff sim
+design/crossings.toml otaol --corner ss_passlow,ff_hot_lv --samples 0 -j 2
+--schematic`` (ss_cold added for the last two). The figures
+at ss_passlow are listed below, with the OTA current at that corner (3.79 uA
+before) and the reason each was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Change
+     - p2/GBW
+     - GBW (MHz)
+     - OTA (uA)
+     - Not kept because
+   * - 74 sink units, Xdrv W=51
+     - 2.13
+     - 5.87
+     - 4.26
+     - under 2.2
+   * - Xdrv W=36
+     - 2.07
+     - 5.99
+     - 3.79
+     - under 2.2, offset -2.42 mV
+   * - Cc 8.2 um square
+     - 2.27
+     - 5.39
+     - 3.79
+     - GBW 8 % lower, about 3.9 MHz extracted
+   * - loads W=3
+     - 2.18
+     - 5.86
+     - 3.79
+     - under 2.2, a0 3.1 dB lower at ff_hot_lv
+   * - loads W=4
+     - 2.10
+     - 5.87
+     - 3.79
+     - under 2.2
+   * - pair W=2.5 L=3.6
+     - 2.10
+     - 5.64
+     - 3.79
+     - under 2.2
+   * - pair W=4.5 L=2
+     - 1.92
+     - 6.25
+     - 3.80
+     - under 2.2, gm2/gm1 10.27 at ff_hot_lv
+   * - pair W=4.5 L=2, 72 sinks, Cc 8.2
+     - 2.22
+     - 5.74
+     - 4.16
+     - under the 2.3 aim
+   * - 10 tails, 72 sinks, Xdrv W=50, Cc 8.2
+     - 2.24
+     - 5.87
+     - 4.20
+     - under the 2.3 aim
+   * - loads W=4, 72 sinks, Xdrv W=50, Cc 8.0
+     - 2.30
+     - 5.61
+     - 4.16
+     - GBW 4.5 % lower, about 4.05 MHz
+       extracted
+   * - loads W=4, 10 tails, 70 sinks, Xdrv W=48.5, Cc 8.2
+     - 2.29
+     - 5.87
+     - 4.10
+     - under the 2.3 aim
+   * - loads W=4, 10 tails, 72 sinks, Xdrv W=50, Cc 8.2
+     - 2.31
+     - 5.86
+     - 4.20
+     - 2.38 with Xdrv at W=48 instead
+
+A pair of W=2 L=3 reached 2.36, but its 6 um2 of gate raises the flicker of
+the pair, which already sets the pending noise row (2.6), so it was not
+kept. The kept sizing has loads of W=4, a tail of 10 units, a sink of 72
+units, Xdrv at W=48 (three islands of 16 um) and Cc of 8.3 um square. It
+gives 2.38 GBW at ss_passlow and at least 2.76 everywhere else, with gm2/gm1
+of 10.99 to 11.67 and an extracted GBW of 4.15 MHz at ss_cold (signoff run
+signoff/core.toml). The OTA draws 0.41 uA more at tt, and the biascur bench
+reads 5.94 uA against 5.53 uA before.
 
 7 Input range
 =============

@@ -609,17 +609,17 @@ def mirror(length, width, gate, slots):
     return Group(length, gate, [Island(width, drain, source) for drain, source in slots])
 
 
-# OTA tail and sink units: 38 and 37 units, tails spread evenly, the diode
-# near the middle
-OTA_TAILS = ([4, 13, 18, 24, 33], [4, 13, 23, 32])
+# OTA tail and sink units: 42 and 41 units, tails spread evenly, the diode
+# in the middle
+OTA_TAILS = ([4, 12, 21, 29, 37], [4, 12, 21, 28, 36])
 
 
 def ota_mirror(row):
     units = []
-    for slot in range(38 - row):
+    for slot in range(42 - row):
         if slot in OTA_TAILS[row]:
             units.append(("ota_tail", "vss"))
-        elif row == 1 and slot == 18:
+        elif row == 1 and slot == 20:
             units.append(("ib_ota", "vss"))
         else:
             units.append(("bb_out", "vss"))
@@ -718,15 +718,15 @@ def floor_plan():
     rows.append(Row("n", pair + [single(um(0.15), um(0.42), "ota_settle_b", "settle_cc", "vss")], name="ota pair"))
 
     # OTA loads, settle switch and inverter, then the second stage
-    # The load mirror is drawn as two whole 5 um devices under one gate. Split
-    # into 2.5 um halves for a centroid, the L=0.18 pfets of the models lose
-    # 3.3 dB of open-loop gain at ff_hot against the schematic.
-    loads = centroid("p", um(0.18), um(5), "AB", {"A": ("ota_d2", "ota_d2", "vdd"),
+    # The load mirror is drawn as two whole 4 um devices under one gate. Split
+    # into halves for a centroid, the L=0.18 pfets of the models lose 3.3 dB
+    # of open-loop gain at ff_hot against the schematic (measured at 5 um).
+    loads = centroid("p", um(0.18), um(4), "AB", {"A": ("ota_d2", "ota_d2", "vdd"),
                                                  "B": ("ota_o1", "ota_d2", "vdd")})
     settle = [single(um(0.15), um(2), "ota_cx", "ota_settle_b", "ota_o1"),
               single(um(0.15), um(0.84), "ota_settle_b", "settle_cc", "vdd")]
     rows.append(Row("p", loads + settle, ("below",), "ota loads"))
-    drive = Group(um(0.18), "ota_o1", [Island(um(15), "bb_out", "vdd") for _ in range(3)], gate_up=False)
+    drive = Group(um(0.18), "ota_o1", [Island(um(16), "bb_out", "vdd") for _ in range(3)], gate_up=False)
     rows.append(Row("p", [drive], ("above",), "ota drive"))
 
     # DAC unit array with its ring
@@ -741,7 +741,7 @@ PORTS = "vdd vss vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en 
 # ------------------------------------------------------------------------------
 # Compensation capacitors
 # ------------------------------------------------------------------------------
-SMALL, LARGE = um(7.8), um(15.8)
+SMALL, LARGE = um(8.3), um(15.8)
 RISERS = ("ota_o1", "bb_out", "ota_cx")
 CAPACITOR_ROOM = 1500 + SMALL + 2600 + LARGE + 2200
 

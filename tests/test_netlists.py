@@ -96,7 +96,7 @@ def test_generated_units_match_their_generator(name):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("name, prefix, count", [("ota.spice", "Xtail", 9), ("ota.spice", "Xsink", 65),
+@pytest.mark.parametrize("name, prefix, count", [("ota.spice", "Xtail", 10), ("ota.spice", "Xsink", 72),
                                                  ("trim_dac.spice", "Xref", 8), ("trim_dac.spice", "Xc", 31)])
 def test_generated_unit_counts(name, prefix, count):
     names = [line.split()[0] for line in instances(ROOT / "cells" / name)]
@@ -106,10 +106,10 @@ def test_generated_unit_counts(name, prefix, count):
 
 def test_generator_finds_a_stale_block(tmp_path):
     copy = tmp_path / "ota.spice"
-    copy.write_text((ROOT / "cells" / "ota.spice").read_text().replace("Xsink64 ", "Xsink99 "))
+    copy.write_text((ROOT / "cells" / "ota.spice").read_text().replace("Xsink71 ", "Xsink99 "))
     assert units("--check", copy).returncode == 1
     assert units(copy).returncode == 0
-    assert "Xsink64 " in copy.read_text() and "Xsink99" not in copy.read_text()
+    assert "Xsink71 " in copy.read_text() and "Xsink99" not in copy.read_text()
 
 
 def test_generator_refuses_an_open_block(tmp_path):

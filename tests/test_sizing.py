@@ -50,24 +50,24 @@ def test_rule_catches_weak_second_stage():
 
 
 # ------------------------------------------------------------------ own OTA
-# Hand values: I1 = 0.45 uA split in two at gm/Id 16.3 /V, I2 = 3.25 uA at
-# gm/Id 12.4 /V, Cc = 0.122 pF, CL = 0.25 pF:
-# gm1 = 16.3 x 0.225 uA = 3.668 uS, gm2 = 12.4 x 3.25 uA = 40.30 uS,
-# GBW = 3.668 uS / (2 pi 0.122 pF) = 4.785 MHz, zero = 52.57 MHz,
-# p2 = 40.30 uS / (2 pi 0.25 pF) = 25.66 MHz, slew = 0.45 uA / 0.122 pF.
+# Hand values: I1 = 0.50 uA split in two at gm/Id 16.2 /V, I2 = 3.60 uA at
+# gm/Id 12.6 /V, Cc = 0.138 pF, CL = 0.25 pF:
+# gm1 = 16.2 x 0.25 uA = 4.050 uS, gm2 = 12.6 x 3.60 uA = 45.36 uS,
+# GBW = 4.050 uS / (2 pi 0.138 pF) = 4.671 MHz, zero = 52.31 MHz,
+# p2 = 45.36 uS / (2 pi 0.25 pF) = 28.88 MHz, slew = 0.50 uA / 0.138 pF.
 def test_own_ota_gm(budget):
     report = sizing.budget_report(budget)
-    assert report["gm1_us"] == pytest.approx(3.668, rel=0.001)
-    assert report["gm2_us"] == pytest.approx(40.30, rel=0.001)
+    assert report["gm1_us"] == pytest.approx(4.050, rel=0.001)
+    assert report["gm2_us"] == pytest.approx(45.36, rel=0.001)
     assert report["gm_ratio"] >= 10.0
 
 
 def test_own_ota_gbw_slew(budget):
     report = sizing.budget_report(budget)
-    assert report["gbw_mhz"] == pytest.approx(4.785, rel=0.001)
-    assert report["slew_v_us"] == pytest.approx(3.689, rel=0.001)
-    assert report["zero_mhz"] == pytest.approx(52.57, rel=0.001)
-    assert report["pole2_mhz"] == pytest.approx(25.66, rel=0.001)
+    assert report["gbw_mhz"] == pytest.approx(4.671, rel=0.001)
+    assert report["slew_v_us"] == pytest.approx(3.623, rel=0.001)
+    assert report["zero_mhz"] == pytest.approx(52.31, rel=0.001)
+    assert report["pole2_mhz"] == pytest.approx(28.88, rel=0.001)
     assert all(report["rules"].values())
 
 
@@ -272,12 +272,12 @@ def test_budget_bias_settle(budget):
 
 
 def test_budget_bb_settle(budget):
-    # 0.45 uA into 0.622 pF gives 0.7235 V/us, the follower loop 0.1724 us
+    # 0.50 uA into 0.638 pF gives 0.7837 V/us, the follower loop 0.1668 us
     report = sizing.budget_report(budget)
     assert report["settle_follower_load_pf"] == pytest.approx(1.520, rel=2e-3)
-    handover = 0.7235 * 0.1724
-    assert report["settle_bb_slew_us"] == pytest.approx((1.8 - handover) / 0.7235, rel=2e-3)
-    assert report["settle_bb_linear_us"] == pytest.approx(0.1724 * math.log(handover / 1e-4), rel=2e-3)
+    handover = 0.7837 * 0.1668
+    assert report["settle_bb_slew_us"] == pytest.approx((1.8 - handover) / 0.7837, rel=2e-3)
+    assert report["settle_bb_linear_us"] == pytest.approx(0.1668 * math.log(handover / 1e-4), rel=2e-3)
 
 
 # ------------------------------------------------------------------ Cf release
