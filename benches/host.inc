@@ -11,13 +11,18 @@ Rst   start_src start 1k
 Rthr1 thr1_src thr1 1k
 Rthr0 thr0_src thr0 1k
 Rhys  hyst_src hyst_en 1k
+Vadpt adapt 0 0
 
 * ------------------------------------------------------------------ trim_sar
 * The comparator output loads a kit buffer, whose output is read by the logic.
+* The logic runs in pin-set mode, so the level sampler's outputs stay low
+* and are left as digital nodes without a load.
 Xdata data 0 0 vddd vddd data_logic sky130_fd_sc_hd__buf_1
-ahost [clk rst_n start data_logic] [d_clk d_rst_n d_start d_cmp] host_in
-asar  [d_clk d_rst_n d_start d_cmp]
-+     [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc] trim_sar
+ahost [clk rst_n start data_logic adapt] [d_clk d_rst_n d_start d_cmp d_adapt] host_in
+asar  [d_clk d_rst_n d_start d_cmp d_adapt]
++     [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc
++      d_track_a d_track_b d_share_a_one d_share_a_zero d_share_b_one d_share_b_zero d_copy_one
++      d_clear_levels] trim_sar
 aout  [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc]
 +     [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_cal done l_settle_bias l_settle_cf l_settle_cc] host_out
 .model host_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)

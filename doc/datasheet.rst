@@ -73,6 +73,10 @@ logic.
    * - hyst_en
      - input
      - comparator hysteresis on when high
+   * - adapt
+     - input
+     - adaptive threshold mode when high, pin-set mode when low; static,
+       changed only while rst_n is low
    * - data
      - output
      - sliced data, high while the carrier is on
@@ -108,6 +112,21 @@ which the host does not drive.
    * - settle_cc
      - logic, analog
      - switches extra compensation into the OTA while Cf is shorted
+   * - track_a, track_b
+     - logic, analog
+     - connect sample cap a or b to bb_out
+   * - share_a_one, share_b_one
+     - logic, analog
+     - share the charge of cap a or b with the level of the ones (V1)
+   * - share_a_zero, share_b_zero
+     - logic, analog
+     - share the charge of cap a or b with the level of the zeros (V0)
+   * - copy_one
+     - logic, analog
+     - connects V1 to bb_out, so the first one after a clear is written whole
+   * - clear_levels
+     - logic, analog
+     - ties V1, V0 and the reference to their ladder taps
 
 3 Operating conditions
 ======================
@@ -910,6 +929,52 @@ bleeds off over seconds, so later zeros can read as ones. The same sequence
 recovers the receiver: rst_n low (20 us in the recover bench), then start.
 After a 1 V burst the pattern at 30 mV decodes with no bit error at every
 corner (recover, run A).
+
+In the adaptive mode (adapt high) trim_sar also sequences the switches of
+the level sampler. The settle sequence and the search are those of the
+pin-set mode, with the same code for the same comparator, and clear_levels
+is high from reset until done. After done the comparator is sampled once at
+every rising edge of clk by a single decision flop, and the bits are taken
+in turn by sample caps a and b, starting with cap a. The first one after a
+clear is copied into V1 and not shared. Every later one is shared into V1,
+and every zero into V0. In the pin-set mode every sampler output stays low.
+The switch timing of bit k, sampled at rising edge k, is given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Output
+     - High from
+     - Low at
+   * - track_X (cap of bit k)
+     - falling edge before rising edge k
+     - rising edge k
+   * - share_X_one or share_X_zero
+     - falling edge after rising edge k
+     - rising edge k + 1
+   * - copy_one (first one after a clear)
+     - rising edge k
+     - next falling edge
+   * - clear_levels
+     - reset, or the start of a re-zero
+     - the rise of done
+
+Each node of the sampler (cap a, cap b, V1 and V0) has at most one switch
+closed at a time, and no two of its switches move on the same clock edge.
+Only an asynchronous reset opens every switch and closes clear_levels at
+once.
+
+When IDLE_BITS zeros (16) follow a one, the logic runs a re-zero that
+clears the charge left on Cf by a strong burst without the host's recovery
+sequence. No bit is tracked after the last zero of the run, and one clock
+after its share has ended, done falls and cal, settle_cf, settle_cc and
+clear_levels rise. settle_cf falls after REZERO_CLOCKS (5), cal and
+settle_cc follow after CC_CLOCKS (2), and done rises after RELEASE_CLOCKS
+(20) more, when clear_levels falls. The re-zero takes 27 clocks with done
+low. settle_bias and the trim code are left as they are. The receiver
+cannot decode while done is low, because cal shorts rf_in.
 
 11 Corner crossings
 ===================

@@ -51,10 +51,10 @@ switch $::env(SARFLOW_TASK) {
     }
     power {
         # HOLD after done: every register keeps its value, rst_n is high,
-        # start and cmp are low, and only the clock tree switches, at the
-        # SDC's 100 kHz.
+        # start, cmp and adapt are low, and only the clock tree switches, at
+        # the SDC's 100 kHz.
         set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
-        set_power_activity -input_ports [get_ports {start cmp}] -activity 0 -duty 0
+        set_power_activity -input_ports [get_ports {start cmp adapt}] -activity 0 -duty 0
         set_power_activity -pins [all_registers -output_pins] -activity 0 -duty 0.5
         record $report {report_power -digits 4}
     }

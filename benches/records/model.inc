@@ -15,16 +15,20 @@ Vst   start   0 pwl(0 0 {t_start} 0 {t_start+20n} {vdd} {t_start+40u} {vdd} {t_s
 Vthr1 thr1    0 {thr_code >= 2 ? vdd : 0}
 Vthr0 thr0    0 {thr_code == 1 || thr_code == 3 ? vdd : 0}
 Vhys  hyst_en 0 {hyst*vdd}
+Vadpt adapt   0 0
 
 * ------------------------------------------------------------------ trim_sar
 * The logic holds its code and ignores cmp once cal has fallen, so data
 * reaches it only while cal is high. Edges of data under noise would
 * otherwise be events for Icarus, which cannot step back when ngspice
-* rejects a time step.
+* rejects a time step. The logic runs in pin-set mode, and the outputs of
+* its level sampler are left without a load.
 Bcmp  cmp     0 v = v(data) * v(cal) / {vdd}
-ahost [clk rst_n start cmp] [d_clk d_rst_n d_start d_cmp] host_in
-asar  [d_clk d_rst_n d_start d_cmp]
-+     [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc] trim_sar
+ahost [clk rst_n start cmp adapt] [d_clk d_rst_n d_start d_cmp d_adapt] host_in
+asar  [d_clk d_rst_n d_start d_cmp d_adapt]
++     [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc
++      d_track_a d_track_b d_share_a_one d_share_a_zero d_share_b_one d_share_b_zero d_copy_one
++      d_clear_levels] trim_sar
 aout  [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done d_settle_bias d_settle_cf d_settle_cc]
 +     [trim4 trim3 trim2 trim1 trim0 cal done settle_bias settle_cf settle_cc] host_out
 .model host_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
