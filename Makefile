@@ -7,6 +7,7 @@ BUILD   := build
 RTL_OUT := $(BUILD)/rtl
 CONFIGS := $(wildcard signoff/*.toml)
 CHAIN   := $(BUILD)/signoff/wurx.sim.chain/spec/chain/tt_rf_peak_0.03
+GDS     := $(BUILD)/gds/core.gds
 
 # Noise at the comparator input during the search, uV rms, with the baseband
 # as a follower (cal high, Cf shorted). It is split from the .noise estimate
@@ -62,7 +63,7 @@ sarflow:
 	$(PYTHON) flow/sarflow.py $${SIGNOFF_DIR:-$(BUILD)/sarflow}
 
 # ------------------------------------------------------------------ main run
-chain: rtl
+chain: rtl $(GDS)
 	signoff sim signoff/wurx.toml chain --corner tt
 	@grep -h '^decoded bits' $(CHAIN)/run.log
 	@mkdir -p doc/plots
@@ -73,8 +74,6 @@ sizing:
 	$(PYTHON) design/sizing.py
 
 # ------------------------------------------------------------------ layout
-GDS := $(BUILD)/gds/core.gds
-
 .PHONY: layout layout-plot
 
 layout:
@@ -155,26 +154,33 @@ mismatch: rtl $(GDS)
 	    --out doc/results/mismatch.rst
 
 # ------------------------------------------------------------------ input range
-# The chain at each carrier peak and corner on the extracted core, a record
-# outside CI. Two runs go at a time, each signoff sim on one core in a folder
-# of its own.
+# The adaptive threshold mode at each carrier peak and corner on the extracted
+# core, and at tt with the host clock 2.5 us early (adaptshift), a record
+# outside CI. Four runs go at a time, each signoff sim on one core in a
+# folder of its own.
 RANGE_OUT        := $(BUILD)/range
-RANGE_AMPLITUDES := 0.03 0.06 0.1 0.15 0.2 0.3 0.5
+RANGE_AMPLITUDES := 0.02 0.03 0.045 0.06 0.1 0.2 0.3 0.5
 RANGE_CORNERS    := tt ss_cold ff_hot
 
 .PHONY: range
 
-# A failed run is written into the table, so the runs never stop make.
+# A failed run is written into the table, so the runs never stop make. Each
+# log ends with the exit status of its signoff sim, which tells range_table.py
+# whether the run failed.
 range: rtl $(GDS)
 	@rm -rf $(RANGE_OUT) && mkdir -p $(RANGE_OUT)
-	@for amplitude in $(RANGE_AMPLITUDES); do for corner in $(RANGE_CORNERS); do \
-	    echo "$$corner $$amplitude"; \
-	done; done | xargs -P 2 -L 1 sh -c \
-	    'echo "signoff sim signoff/wurx.toml chain --corner $$0 --at rf_peak=$$1"; \
-	     signoff sim signoff/wurx.toml chain --corner $$0 --at rf_peak=$$1 -j 1 \
-	         --out $(RANGE_OUT)/$$0.$$1 > $(RANGE_OUT)/$$0.$$1.log 2>&1; true'
-	$(PYTHON) scripts/range_table.py --config signoff/wurx.toml --runs $(RANGE_OUT) \
-	    --amplitudes "$(RANGE_AMPLITUDES)" --corners "$(RANGE_CORNERS)" \
+	@for amplitude in $(RANGE_AMPLITUDES); do \
+	    for corner in $(RANGE_CORNERS); do \
+	        echo "signoff/wurx.toml adaptive $$corner $$amplitude $$corner.$$amplitude"; \
+	    done; \
+	    echo "design/records.toml adaptshift tt $$amplitude shift.tt.$$amplitude"; \
+	done | xargs -P 4 -L 1 sh -c \
+	    'echo "signoff sim $$0 $$1 --corner $$2 --at rf_peak=$$3"; \
+	     signoff sim $$0 $$1 --corner $$2 --at rf_peak=$$3 -j 1 \
+	         --out $(RANGE_OUT)/$$4 > $(RANGE_OUT)/$$4.log 2>&1; \
+	     echo "signoff sim exit status $$?" >> $(RANGE_OUT)/$$4.log'
+	$(PYTHON) scripts/range_table.py --config signoff/wurx.toml --early-config design/records.toml \
+	    --runs $(RANGE_OUT) --amplitudes "$(RANGE_AMPLITUDES)" --corners "$(RANGE_CORNERS)" \
 	    --command "make range" --out doc/results/range.rst
 
 # ------------------------------------------------------------------ datasheet
@@ -222,19 +228,21 @@ model: $(GDS)
 # ------------------------------------------------------------------ model records
 # Long records on the compiled model with trim_sar in Icarus, outside CI.
 # record-corners runs the model bench and the receive-state noise (rxsigma,
-# the sigma of the chain's margins) at tt, ss_cold and ff_hot, once for all
-# the records named in one make command. Each record writes its table into
-# doc/results/ and its runs under $(RECORDS_OUT)/. At most four processes
-# run: the model bench takes three beside rxsigma, and search-record keeps
-# three model runs beside its transistor run. Run without make -j.
+# the sigma of the chain's margins, at code 0 for the adaptive mode and at
+# codes 1 and 3) at tt, ss_cold and ff_hot, once for all the records named
+# in one make command. Each record writes its table into doc/results/ and
+# its runs under $(RECORDS_OUT)/. At most three processes run: the model
+# bench takes two beside rxsigma, and search-record keeps two model runs
+# beside its transistor run. Run without make -j.
 RECORDS_OUT      := $(BUILD)/records
 RECORDS_CORNERS  := $(RECORDS_OUT)/corners
-RECORDS_JOBS     := 4
+RECORDS_JOBS     := 3
 RECORDS_BITS     ?= 10220
 RECORDS_SEED     ?= 1
 SWEEP_SEED       ?= 101
 SEARCH_FRAMES    ?= 834
 SWEEP_AMPLITUDES := 0.005 0.0075 0.01 0.0125 0.015 0.02 0.025 0.03
+ADAPT_AMPLITUDES := 0.015 0.02 0.03 0.06 0.15 0.3 0.5
 SWEEP_CORNERS    := tt ss_cold ff_hot
 MODEL_STEP       := $(PLOTS_OUT)/model_step_tt.txt
 RECORDS_COMMAND   = make $(or $(MAKECMDGOALS),$@)
@@ -245,9 +253,9 @@ RECORDS_COMMAND   = make $(or $(MAKECMDGOALS),$@)
 # sigma stops the record that needs it.
 record-corners: rtl $(GDS)
 	@rm -rf $(RECORDS_CORNERS) && mkdir -p $(RECORDS_CORNERS)
-	nice -n 5 signoff sim signoff/wurx.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	nice -n 5 signoff sim signoff/wurx.toml model --corner tt,ss_cold,ff_hot -j 2 \
 	    --out $(RECORDS_CORNERS)/model > $(RECORDS_CORNERS)/model.log 2>&1 & \
-	nice -n 5 signoff sim design/records.toml rxsigma --corner tt,ss_cold,ff_hot --at code=1,3 -j 1 \
+	nice -n 5 signoff sim design/records.toml rxsigma --corner tt,ss_cold,ff_hot --at code=0,1,3 -j 1 \
 	    --out $(RECORDS_CORNERS)/rxsigma > $(RECORDS_CORNERS)/rxsigma.log 2>&1; \
 	wait; true
 	@grep -h -e '^model ' -e '^rxsigma ' $(RECORDS_CORNERS)/model.log $(RECORDS_CORNERS)/rxsigma.log || true
@@ -262,7 +270,7 @@ ber: record-corners
 sweep: record-corners
 	@rm -rf $(RECORDS_OUT)/sweep
 	nice -n 5 $(PYTHON) scripts/model_records.py sweep --corner-runs $(RECORDS_CORNERS) --runs $(RECORDS_OUT)/sweep \
-	    --amplitudes "$(SWEEP_AMPLITUDES)" --corners "$(SWEEP_CORNERS)" \
+	    --amplitudes "$(SWEEP_AMPLITUDES)" --adaptive-amplitudes "$(ADAPT_AMPLITUDES)" --corners "$(SWEEP_CORNERS)" \
 	    --bits $(RECORDS_BITS) --seed $(SWEEP_SEED) -j $(RECORDS_JOBS) \
 	    --command "$(RECORDS_COMMAND) RECORDS_BITS=$(RECORDS_BITS) SWEEP_SEED=$(SWEEP_SEED)" \
 	    --out doc/results/model_sweep.rst
@@ -283,3 +291,23 @@ model-step: record-corners
 	    -j $(RECORDS_JOBS) --out $(MODEL_STEP)
 
 records: ber sweep search-record model-step
+
+# ------------------------------------------------------------------ noise in the transient
+# The adaptive mode at 20 mV at tt with a seeded noise source at the OTA
+# input (scripts/noisy_wiring.py), beside the same run without it, a record
+# outside CI.
+NOISE_OUT   := $(BUILD)/records/noise
+NOISE_STEP  ?= 1u
+NOISE_SIGMA ?= 128u
+
+.PHONY: noise-record
+
+noise-record: rtl $(GDS)
+	@rm -rf $(NOISE_OUT) && mkdir -p $(NOISE_OUT)
+	$(PYTHON) scripts/noisy_wiring.py cells/rx_analog.spice $(BUILD)/records/rx_noisy.spice \
+	    --step $(NOISE_STEP) --sigma $(NOISE_SIGMA)
+	signoff sim design/records.toml adaptnoise --corner tt --at rf_peak=0.02 -j 1 \
+	    --out $(NOISE_OUT)/noisy > $(NOISE_OUT)/noisy.log 2>&1 & \
+	signoff sim signoff/wurx.toml adaptive --corner tt --at rf_peak=0.02 -j 1 \
+	    --out $(NOISE_OUT)/quiet > $(NOISE_OUT)/quiet.log 2>&1; \
+	wait; cat $(NOISE_OUT)/noisy.log $(NOISE_OUT)/quiet.log

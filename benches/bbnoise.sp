@@ -35,7 +35,7 @@ Rrf   rf_src rf_in 1k
 
 * ------------------------------------------------------------------ front end
 * The leaves are wired as in rx_analog, so that vref is reachable.
-Xbias vdd 0 ibias thr1 thr0 cal settle_b settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xbias vdd 0 ibias thr1 thr0 cal settle_b settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b vfloor vfloor2 bias
 Xdet  vdd 0 rf_in cal vgb ib_det bsw bsw_b det_out detector
 Xbb   vdd 0 det_out inm bb_out cfsw cfsw_b baseband
 Xcore vdd 0 vref inm bb_out vthr_in trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data

@@ -18,7 +18,7 @@ Vm_ref    ibias    ib_host 0
 * ------------------------------------------------------------------------------
 * Leaves with the nets of rx_analog, ammeters on the bias lines
 * ------------------------------------------------------------------------------
-Xbias   vdd_bias 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det_b ib_ota_b ib_cmp_b ib_dac_b bsw bsw_b cfsw cfsw_b bias
+Xbias   vdd_bias 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det_b ib_ota_b ib_cmp_b ib_dac_b bsw bsw_b cfsw cfsw_b vfloor vfloor2 bias
 Xdet    vdd_det  0 rf_in cal vgb ib_det bsw bsw_b det_out detector
 Xbb     vdd_bb   0 det_out inm bb_out cfsw cfsw_b baseband
 Xcore   vdd_core 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data

@@ -2,7 +2,8 @@
 * chain.inc : search timing of a chain run
 * ==============================================================================
 * The clock counts must equal the parameters of trim_sar. A deck sets
-* t_start and t_again (front.inc) before it includes this file. The pattern
+* t_start and t_again (front.inc), and t_lead, the time from done to the
+* pattern beyond the first two bits, before it includes this file. The pattern
 * at tp follows the last sequence, which done_rise counts, and the deck stops
 * with no figure when done comes later than two bits before it.
 .param samples        = 19
@@ -13,8 +14,8 @@
 .param t_search = {(4 + bias_clocks + settle_clocks + 5*(samples + 2) + release_clocks + cc_clocks)*10u}
 .param t_go     = {t_again < 0.5 ? t_again + 30u : t_start}
 .param done_rise = {t_again < 0.5 ? 2 : 1}
-.param tp       = {10u*ceil((t_go + t_search)/10u) + 20u}
-.param t_stop   = {tp + 380u}
+.param tp       = {10u*ceil((t_go + t_search)/10u) + 20u + t_lead}
+.param t_stop   = {tp + 380u + ramp_delay}
 Vp_tp     p_tp     0 {tp}
 Vp_start  p_start  0 {t_go}
 Vp_rise   p_rise   0 {done_rise}

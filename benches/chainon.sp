@@ -7,6 +7,12 @@
 .param t_rst   = 20u
 .param t_start = 30u
 .param t_again = 1
+.param clock_pulses = 0
+.param t_lead  = 0
+.param ramp_delay = 0
+.param ramp_top   = 1
+.param clock_shift  = 0
+.param adapt        = 0
 .param rf_peak = 0.030
 .include cells/rx_analog.spice
 .include benches/host.inc

@@ -8,7 +8,7 @@
 * from tp and the carrier ramp of pattern.inc.
 .control
 * ------------------------------------------------------------------ transient
-save v(data) v(xrx.bb_out) v(xrx.vthr) v(xrx.vref) v(done) v(p_tp) v(p_start) v(p_thr) v(p_rise) v(p_hyst)
+save v(data) v(xrx.bb_out) v(xrx.vcmp) v(xrx.vref) v(done) v(p_shift) v(p_ramp) v(p_tp) v(p_start) v(p_thr) v(p_rise) v(p_hyst)
 + v(vdd) i(vdd) v(sar_settle_cf) v(xrx.vgb) v(xrx.xbias.vgb_raw) v(xrx.ib_det)
 + v(xrx.xdet.mirror_gate)
 run
@@ -20,7 +20,9 @@ let t_start = v(p_start)[0]
 let done_rise = v(p_rise)[0]
 let thr_code_used = v(p_thr)[0]
 let hysteresis_on = v(p_hyst)[0] gt 0.5
-let span = v(xrx.bb_out) - v(xrx.vthr)
+* The comparator's reference is vcmp: vthr in the pin-set mode, the level
+* samplers' reference in the adaptive mode.
+let span = v(xrx.bb_out) - v(xrx.vcmp)
 let baseline = v(xrx.bb_out) - v(xrx.vref)
 
 * ------------------------------------------------------------------ search and release
@@ -52,6 +54,8 @@ if ready
   let mirror_residual_mv = abs(mirror_residual_signed_mv)
 
 * ------------------------------------------------------------------ bit centres
+* The host reads data at its own clock edges, which sit clock_shift from the
+* bit centres.
   let expected = 0*vector(12)
   let expected[2] = 1
   let expected[4] = 1
@@ -62,11 +66,13 @@ if ready
   let lowest_one = 1
   let highest_zero = -1
   let first_one = 0
+  let first_one_span = 0
+  let idle_zero = -1
   let last_one = 0
   set decoded = ""
   let k = 0
   while k lt 12
-    let t_centre = tp + (k + 0.5)*10u
+    let t_centre = tp + (k + 0.5)*10u + v(p_shift)[0]
     meas tran level  find v(data) at=$&t_centre
     meas tran margin find span    at=$&t_centre
     meas tran input  find v(xrx.bb_out) at=$&t_centre
@@ -75,12 +81,18 @@ if ready
     if bit ne expected[k]
       let errors = errors + 1
     end
+    if k lt 2
+      if margin gt idle_zero
+        let idle_zero = margin
+      end
+    end
     if expected[k] eq 1
       if margin lt lowest_one
         let lowest_one = margin
       end
       if k eq 2
         let first_one = input
+        let first_one_span = margin
       end
       let last_one = input
     else
@@ -91,15 +103,81 @@ if ready
     let k = k + 1
   end
 
+* ------------------------------------------------------------------ latency
+* Each carrier edge of the pattern against the data edge that follows it
+* within a bit. A missing data edge counts as a whole bit, and any edge of
+* data beyond the pattern's three rises and three falls is stray.
+  let edge_times = vector(6)
+  let edge_times[0] = 20u
+  let edge_times[1] = 30u
+  let edge_times[2] = 40u
+  let edge_times[3] = 60u
+  let edge_times[4] = 80u
+  let edge_times[5] = 100u
+  let edge_rises = 0*vector(6) + 1
+  let edge_rises[1] = 0
+  let edge_rises[3] = 0
+  let edge_rises[5] = 0
+  let latency_rise = 0
+  let latency_fall = 0
+  let k = 0
+  while k lt 6
+    let t_edge = tp + edge_times[k]
+    let t_bit = t_edge + 10u
+    let t_data = -1
+    if edge_rises[k] eq 1
+      meas tran t_data when v(data)=$&half rise=1 from=$&t_edge to=$&t_bit
+    else
+      meas tran t_data when v(data)=$&half fall=1 from=$&t_edge to=$&t_bit
+    end
+    let delay = 10u
+    if t_data gt 0
+      let delay = t_data - t_edge
+    end
+    if edge_rises[k] eq 1
+      if delay gt latency_rise
+        let latency_rise = delay
+      end
+    else
+      if delay gt latency_fall
+        let latency_fall = delay
+      end
+    end
+    let k = k + 1
+  end
+  let t_window0 = tp
+  let t_window1 = tp + 125u
+  let stray_edges = 0
+  let n = 4
+  while n le 8
+    let t_data = -1
+    meas tran t_data when v(data)=$&half rise=$&n from=$&t_window0 to=$&t_window1
+    if t_data gt 0
+      let stray_edges = stray_edges + 1
+    end
+    let t_data = -1
+    meas tran t_data when v(data)=$&half fall=$&n from=$&t_window0 to=$&t_window1
+    if t_data gt 0
+      let stray_edges = stray_edges + 1
+    end
+    let n = n + 1
+  end
+  let latency_rise_us = latency_rise*1e6
+  let latency_fall_us = latency_fall*1e6
+  let latency_us = latency_rise_us
+  if latency_fall_us gt latency_us
+    let latency_us = latency_fall_us
+  end
+
 * ------------------------------------------------------------------ trip points
 * The noise margins of these trips are worked out by benches/rxnoise.py
 * after the run. Each trip is read at the data edge on a slow carrier ramp, so it is high
 * on the way up and low on the way down by the ramp's slope times the
 * comparator delay. The slope at each edge is printed. With hysteresis off
 * the two are one trip point, and their mean cancels the delay.
-  let t_ramp0 = tp + 130u
-  let t_peak  = tp + 250u
-  let t_ramp1 = tp + 370u
+  let t_ramp0 = tp + 130u + v(p_ramp)[0]
+  let t_peak  = tp + 250u + v(p_ramp)[0]
+  let t_ramp1 = tp + 370u + v(p_ramp)[0]
   let t_up = -1
   let t_down = -1
   meas tran t_up   when v(data)=$&half rise=1 from=$&t_ramp0 to=$&t_peak
@@ -148,6 +226,14 @@ if ready
   echo "lowest_one_mv = $&lowest_one_mv"
   echo "highest_zero_mv = $&highest_zero_mv"
   echo "droop_mv = $&droop_mv"
+  let idle_zero_mv = idle_zero*1000
+  let first_one_mv = first_one_span*1000
+  echo "idle_zero_mv = $&idle_zero_mv"
+  echo "first_one_mv = $&first_one_mv"
+  echo "latency_rise_us = $&latency_rise_us"
+  echo "latency_fall_us = $&latency_fall_us"
+  echo "latency_us = $&latency_us"
+  echo "stray_edges = $&stray_edges"
   echo "search_ms = $&search_ms"
   echo "thr_code = $&thr_code_used"
   if tripped

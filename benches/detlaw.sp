@@ -30,8 +30,12 @@ Rsrc    rf_src  rf_in   1k
 
 * ------------------------------------------------------------------ receiver
 Xrx     vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0 settle settle settle data
++       lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off
 +       rx_analog
 Cdata   data    0       5f
+
+* pin-set mode, every level switch open
+Rlvl    low     lvl_off 100
 
 * ------------------------------------------------------------------ kappa replicas
 * Two copies of the follower, well on source. The first sits at the

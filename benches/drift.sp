@@ -10,10 +10,17 @@
 .param t_rst   = 500u
 .param t_start = 510u
 .param t_again = 1
+.param t_lead  = 0
+.param clock_shift = 0
+.param adapt   = 0
 .param rf_peak = 0
 .include cells/rx_analog.spice
-.include benches/host.inc
 .include benches/chain.inc
+
+* The clock stops at tp, two bits after done, since trim_sar only holds its
+* outputs from then on and each clock edge restarts the time step.
+.param clock_pulses = {floor(tp/10u + 0.5)}
+.include benches/host.inc
 .include benches/front.inc
 .tran 500n {tp + 50.2m} 0 5u uic
 Venv env 0 0

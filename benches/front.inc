@@ -10,9 +10,10 @@
 * Code 3 (44 mV) with hysteresis for the 30 mV range, code 1 (13.5 mV)
 * without it below. Sampled at bit centres, a one must cross the upper trip
 * and a zero the lower, so hysteresis only costs margin where the eye is
-* small.
-.param thr_code = {rf_peak > 0.02 ? 3 : 1}
-.param hyst     = {rf_peak > 0.02 ? 1 : 0}
+* small. The adaptive mode has one setting for every amplitude, thr pins
+* low and hysteresis off.
+.param thr_code = {adapt > 0.5 ? 0 : (rf_peak > 0.02 ? 3 : 1)}
+.param hyst     = {adapt > 0.5 ? 0 : (rf_peak > 0.02 ? 1 : 0)}
 Vp_thr    p_thr    0 {thr_code}
 Rp_thr    p_thr    0 1meg
 Vp_hyst   p_hyst   0 {hyst}
@@ -40,4 +41,5 @@ Ibias ibias 0 pwl(0 {v_start/vdd*100n} {t_ramp} 100n)
 
 * ------------------------------------------------------------------ device under test
 Xrx vdd 0 rf_in ibias thr1 thr0 hyst_en sar_cal sar_trim4 sar_trim3 sar_trim2 sar_trim1 sar_trim0
-+   sar_settle_bias sar_settle_cf sar_settle_cc data rx_analog
++   sar_settle_bias sar_settle_cf sar_settle_cc data adapt sar_track_a sar_track_b sar_share_a_one sar_share_a_zero
++   sar_share_b_one sar_share_b_zero sar_copy_one sar_clear_levels rx_analog

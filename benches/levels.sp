@@ -231,6 +231,10 @@ echo "v1_residual_mv = $&v1_residual_mv"
 echo "copy_error_20_mv = $&copy_error_20_mv"
 echo "ref_error_20_mv = $&ref_error_20_mv"
 echo "v1_droop_20_mv = $&v1_droop_20_mv"
+let ref_error_20_abs_mv = abs(ref_error_20_mv)
+let v1_droop_abs_mv = abs(v1_droop_mv)
+echo "ref_error_20_abs_mv = $&ref_error_20_abs_mv"
+echo "v1_droop_abs_mv = $&v1_droop_abs_mv"
 echo "idd_leaf_na = $&idd_leaf_na"
 .endc
 .end

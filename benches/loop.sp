@@ -29,7 +29,7 @@ Rrf   rf_src rf_in 1k
 * ------------------------------------------------------------------ front end
 * The leaves are wired as in rx_analog, except that bb_out is broken between
 * the OTA output with the comparator (bb_core) and the feedback side (bb_out).
-Xbias vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xbias vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b vfloor vfloor2 bias
 Xdet  vdd 0 rf_in cal vgb ib_det bsw bsw_b det_out detector
 Xbb   vdd 0 det_out inm bb_out cfsw cfsw_b baseband
 Xcore vdd 0 vref inm bb_core vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data

@@ -436,6 +436,41 @@ def delays(data, vdd):
     return rising, falling
 
 
+# ------------------------------------------------------------------ levels
+LEVEL_FIGURES = ("vref_v", "vfloor_v", "vfloor2_v", "one_sample_v", "one_before_v", "one_after_v",
+                 "copy_v1_before_v", "copy_v1_after_v", "copy_r_before_v", "copy_r_after_v",
+                 "zero_sample_v", "zero_before_v", "zero_after_v")
+
+# a share moves its level by 10 mV or more in the block run
+LEAST_SHARE_STEP = 0.010
+
+
+def share_ratio(sample, before, after, level):
+    """C_level / C_sample from one share: the charge of both ends in the final level."""
+    moved = after - before
+    if not abs(moved) >= LEAST_SHARE_STEP or (sample - after) * moved <= 0:
+        raise ModelError(f"the share into {level} moved it by {1e3 * moved:.4g} mV from "
+                         f"{1e3 * (before - sample):.4g} mV off the sample")
+    return (sample - after) / moved
+
+
+def level_parameters(found):
+    """Divider weight, averaging ratios and floor taps of the levels run."""
+    values = dict(zip(LEVEL_FIGURES, need(found, LEVEL_FIGURES, "levels")))
+    copied = values["copy_v1_after_v"] - values["copy_v1_before_v"]
+    if not abs(copied) >= LEAST_SHARE_STEP:
+        raise ModelError(f"the copy moved V1 by {1e3 * copied:.4g} mV only")
+    k = (values["copy_r_after_v"] - values["copy_r_before_v"]) / copied
+    if not 0.0 < k < 1.0:
+        raise ModelError(f"the divider weight {k:.4g} lies outside 0 to 1")
+    return {"divider_k": k,
+            "ratio_one": share_ratio(values["one_sample_v"], values["one_before_v"], values["one_after_v"], "V1"),
+            "ratio_zero": share_ratio(values["zero_sample_v"], values["zero_before_v"], values["zero_after_v"],
+                                      "V0"),
+            "vfloor": values["vfloor_v"] - values["vref_v"],
+            "vfloor2": values["vfloor2_v"] - values["vref_v"]}
+
+
 # ------------------------------------------------------------------ comparison
 def step_error_pct(model_step, transistor_step):
     if not transistor_step > 0:
@@ -524,7 +559,8 @@ def model_card(parameters):
 UNITS = {"vref": "V", "coupling": "1", "kappa": "1", "hold": "1", "tau_det": "s", "gain": "V/V",
          "f_hp": "Hz", "f_lp1": "Hz", "f_lp2": "Hz", "baseline": "V", "thr_tap0": "V", "thr_tap1": "V",
          "thr_tap2": "V", "thr_tap3": "V", "offset": "V", "hyst": "V", "delay": "s", "lsb": "V",
-         "cal_shift": "V", "cal_leak": "1"}
+         "cal_shift": "V", "cal_leak": "1", "divider_k": "1", "ratio_one": "1", "ratio_zero": "1",
+         "vfloor": "V", "vfloor2": "V"}
 
 
 def table(parameters, sources, corner):
@@ -628,6 +664,15 @@ def main():
         leak_gate = gate_amplitude(leak_waves["xrx.xdet.gate"], T_ON)
         leak_law = parameters["hold"] * law(leak_gate, kappa, bench.ut)
         keep("cal_leak", leak, "cal_leak and step_transistors: det_out steps, cal high over cal low")
+
+        # level samplers, divider and floor taps of the adaptive mode
+        found, _ = bench.run("levels", "level samplers, divider weight and floor taps", ["levels.inc"])
+        levels = level_parameters(found)
+        keep("divider_k", levels["divider_k"], "levels: R step over V1 step at the copy")
+        keep("ratio_one", levels["ratio_one"], "levels: V1 step at a share")
+        keep("ratio_zero", levels["ratio_zero"], "levels: V0 step at a share")
+        keep("vfloor", levels["vfloor"], "levels: vfloor - vref while cleared")
+        keep("vfloor2", levels["vfloor2"], "levels: vfloor2 - vref while cleared")
 
         ordered = {name: parameters[name] for name in UNITS}
         card = model_card(ordered)

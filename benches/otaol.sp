@@ -26,7 +26,7 @@ Rt0   low_src  trim0   1k
 
 * ------------------------------------------------------------------ device under test
 * The OTA is measured inside core, so the comparator is its load.
-Xbias vdd  0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b bias
+Xbias vdd  0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac bsw bsw_b cfsw cfsw_b vfloor vfloor2 bias
 Xcore vddc 0 vref inm out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +     ib_ota ib_cmp ib_dac core
 

@@ -11,6 +11,12 @@
 .param t_start = 530u
 .param t_burst = 4.3m
 .param t_again = {t_burst + 200u}
+.param clock_pulses = 0
+.param t_lead  = 0
+.param ramp_delay = 0
+.param ramp_top   = 1
+.param clock_shift  = 0
+.param adapt        = 0
 .param rf_peak = 0.030
 .param burst   = {1/rf_peak}
 .include cells/rx_analog.spice

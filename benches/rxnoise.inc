@@ -29,8 +29,11 @@ Rset  set_src  settle  1k
 Vrf   rf_src 0 dc 0 ac 1
 Rrf   rf_src rf_in 1k
 Xrx   vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0
-+     settle settle settle data rx_analog
++     settle settle settle data lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off lvl_off rx_analog
 Cdata data 0 5f
+
+* pin-set mode, every level switch open
+Rlvl  low_src  lvl_off 1k
 
 .control
 set num_threads=1

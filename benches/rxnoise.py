@@ -56,7 +56,15 @@ def margins(trips, sigma_mv):
         raise MarginError(f"noise sigma {sigma_mv} mV is not positive")
     one = (trips["lowest_one_mv"] - trips["upper_trip_mv"]) / sigma_mv
     zero = (trips["lower_trip_mv"] - trips["highest_zero_mv"]) / sigma_mv
-    return {"margin_one_sigma": one, "margin_zero_sigma": zero, "margin_sigma": min(one, zero)}
+    found = {"margin_one_sigma": one, "margin_zero_sigma": zero, "margin_sigma": min(one, zero)}
+
+    # the pattern's leading idle zeros and its first one, which meet the
+    # floor of the adaptive mode
+    if "idle_zero_mv" in trips:
+        found["margin_idle_sigma"] = (trips["lower_trip_mv"] - trips["idle_zero_mv"]) / sigma_mv
+    if "first_one_mv" in trips:
+        found["margin_first_sigma"] = (trips["first_one_mv"] - trips["upper_trip_mv"]) / sigma_mv
+    return found
 
 
 # In the receive state the pseudo-resistor holds bb_out at inm within the

@@ -2,6 +2,9 @@
 * ==============================================================================
 * trim.sp : offset before and after the search, one mismatch sample
 * ==============================================================================
+.param clock_pulses = 0
+.param clock_shift  = 0
+.param adapt        = 0
 .include cells/rx_analog.spice
 .include benches/host.inc
 
@@ -76,7 +79,8 @@ Vdd   vdd  0 {vdd}
 Vddd  vddd 0 {vdd}
 Ibias ibias 0 100n
 Xrx vdd 0 rf_in ibias thr1 thr0 hyst_en cal trim4 trim3 trim2 trim1 trim0
-+   settle_bias settle_cf settle_cc data rx_analog
++   settle_bias settle_cf settle_cc data adapt sar_track_a sar_track_b sar_share_a_one sar_share_a_zero
++   sar_share_b_one sar_share_b_zero sar_copy_one sar_clear_levels rx_analog
 
 .include benches/offset.inc
 .end

@@ -376,6 +376,20 @@ the pseudo-resistor carries about 1e-22 A near zero bias and the figure is
 set by where the solver stops, as in 2.7. No change to the circuit was
 tried.
 
+The same deck at tighter tolerances shows that the figure belongs to the
+solver (``signoff sim design/crossings.toml opgmin --corner
+ff_cold_hv,ss_passlow``, then its decks with the options below, on the
+files of this revision). inm moves by 0.0006 and 0.0002 mV between the two
+gmin values, while bb_out, which the OTA sets at an open-loop gain of about
+50 dB, moves by 0.146 and 0.138 mV, a small part of the 0.76 mV within which
+ngspice accepts a node at reltol 1e-3. At reltol 1e-4 and vntol 1e-7 and
+tighter the operating point gives up Newton and gmin stepping at both
+crossings and falls back to a transient operating point, which puts the
+baseline 71 to 98 mV from vref (1.67 and 0.67 mV at reltol 1e-3), so no
+tighter figure exists for this operating point. In silicon the node is set
+by the charge that the settle sequence leaves on Cf, which the drift row
+follows over 50 ms.
+
 6.2 Pseudo-resistor at the hot crossings
 ----------------------------------------
 13.3 pA at 200 mV at ss_hot_lv, ff_hot_lv and ff_passhigh against 10 pA,
@@ -573,3 +587,56 @@ figures from a voided run (seen in the same deck run on the files of
 6d75d9b and of 6aa7db8). The fix, a carrier that stops a bit before done
 and a script that fails on signoff's verdict, is not in this commit, and
 carrier_through_search stands in signoff/pending.
+
+8.5 Steps back behind the logic
+-------------------------------
+With the adaptive mode, trim_sar switches the level samplers at every clock
+edge after done. Under a strong carrier, whose cycles set steps of a few
+nanoseconds, ngspice rejected the step at such an edge after Icarus had run
+to it and stepped back by 0.94 to 0.96 ns, and d_cosim's Icarus shim reported
+each as "time reversal", which voids the run: 32 errors in the burst bench at
+tt (four ones at 500 mV, then a 20 mV frame), and 2 and 126 in the adaptive
+bench at 20 and 500 mV (``signoff sim signoff/wurx.toml burst adaptive
+--corner tt``). The shim allows a step back of up to one tick of the logic's
+time precision, then 1 ps. A d_cosim delay of 0 in place of 1 ns gave as many
+errors (scratch deck with a short sequence, 29 against 32), and a precision
+of 1 ns or 10 ns none. trim_sar now has a precision of 10 ns, ten times the
+step back seen, which the 100 kHz logic cannot tell from 1 ps.
+
+8.6 CI time with the adaptive mode
+----------------------------------
+The adaptive mode adds a leaf of 58 transistors and 39 MIM capacitors and
+eight kit buffers to every run of the receiver, and the OTA gained seven sink
+units (6.3). A trim sample
+took 6.2 minutes of one core against 4.4 before (3 samples, ``signoff sim
+signoff/wurx.toml trim --corner tt --samples 3``), and a chain run at tt
+6.5 minutes. Where the time steps go was read from the time vector of one
+trim sample (old circuit, 39,926 points, 257 s): the two carrier ramps,
+which take 180 us of the 3.9 ms, hold 57 % of the points at 8 to 13 ns a
+step, 34 % of all steps are rejected, and the silent 3.5 ms of settle and
+search hold the rest at about 220 ns, where every 20 ns clock edge restarts
+the step. No phase without a carrier was set by the 13.56 MHz source. Four
+cuts were tried, each against the spread that a change of reltol from 1e-4
+to 0.8e-4 gives the same figures, which is how far they can be trusted:
+
+1. drift: the host clock stops at tp, after done, since trim_sar only holds
+   its outputs from then on (clock_pulses in host.inc). At tt and ff_hot a
+   run took 2.9 and 3.0 minutes against 17.0 and 16.1, and drift_mv went
+   from 0.0355 to 0.0351 mV and from 0.1450 to 0.1519 mV. Kept.
+2. trimrange at steps of up to 1 us against 0.2 us: 20 s against 65 s a run,
+   but trip16_mv moved from 4.14 to 3.76 mV and the widest step from 2.64
+   to 3.21 mV at tt, since the trip is read where data crosses mid-rail.
+   Not kept.
+3. trim with xtrtol = 7, which keeps ngspice's trtol of 7 where XSPICE
+   devices would lower it to 1: 3.9 to 4.8 minutes a sample against 6.2.
+   On three samples the offset before trim moved by 0.18, 0.09 and 0.04 mV
+   and the offset after trim by 0.13, 0.05 and 0.22 mV, against a spread of
+   0.09, 0.18 and 0.35 mV before trim and 0.09, 0.07 and 0.05 mV after it;
+   the codes stayed 17, 21 and 12. The third sample moved by more than its
+   spread, so it was not kept.
+4. chain with xtrtol = 7 at tt and 30 mV: 3.4 minutes against 6.5, but the
+   lowest one moved from 64.2 to 68.1 mV against a spread of 0.5 mV, since
+   the detector's step is integrated over the carrier's cycles. Not kept.
+
+With cut 1 alone the row ci_time stands in signoff/pending with the time of
+the last clean run.

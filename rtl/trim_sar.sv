@@ -1,7 +1,11 @@
 // =============================================================================
 // trim_sar.sv : settle sequence and offset-trim search
 // =============================================================================
-`timescale 1ns / 1ps
+// A precision of 10 ns sets the tick of d_cosim's Icarus shim. While a carrier
+// sets short time steps, ngspice can reject a step at a clock edge after the
+// logic has run to it and step back by about 1 ns, which the shim reports as
+// an error when the step back is longer than one tick.
+`timescale 10ns / 10ns
 
 module trim_sar #(
     parameter int SAMPLES        = 19,  // odd, majority vote a bit
@@ -10,7 +14,7 @@ module trim_sar #(
     parameter int CC_CLOCKS      = 2,   // Cf release to cal low
     parameter int RELEASE_CLOCKS = 20,  // cal low to done, cal kicks decay
     parameter int IDLE_BITS      = 16,  // zeros after a one before a re-zero
-    parameter int REZERO_CLOCKS  = 5    // Cf closed in a re-zero
+    parameter int REZERO_CLOCKS  = 20   // Cf closed in a re-zero, vref settles
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -10,9 +10,9 @@ import re
 import sys
 from pathlib import Path
 
-from run_records import (ResultError, list_table, load_config, logged_rows, netlist_kind, number,
-                         one_line, paragraph, read_values, record_parser, run_failure, run_label,
-                         title)
+from results_table import (ResultError, bench_rows, check_corners, document, list_table, load_config,
+                           netlist_kind, netlist_words, number, paragraph, provenance, publish, read_run,
+                           record_parser, row_value, run_folder, run_label, title)
 
 TITLE_LINE = re.compile(r"^\*\s*\w+\s*:\s*(.*?)\s*$")
 
@@ -34,10 +34,6 @@ class Entry:
 # ==============================================================================
 # Configuration
 # ==============================================================================
-def bench_rows(config, bench):
-    return [row for row in config["spec"] if row.get("figure", "").rpartition(".")[0] == bench]
-
-
 def has_limit(row):
     return "min" in row or "max" in row
 
@@ -89,33 +85,26 @@ def status(row, value):
 
 def judge_run(rows, bench, corner, values, log_text):
     entries = []
-    logged = logged_rows(log_text)
     for row in rows:
-        name = row["name"]
-        entry = Entry(bench, corner, name, limit_text(row), "", "")
+        entry = Entry(bench, corner, row["name"], limit_text(row), "", "")
         if row.get("samples"):
             entry.status = "not run: a mismatch row, left out by --samples 0"
-        elif values is None:
-            entry.status = f"failed: {one_line(run_failure(log_text))}"
-        elif name in values:
-            numbers = [value for value, _, _ in values[name]]
-            chosen = worst(row, numbers)
+            entries.append(entry)
+            continue
+        chosen, reason = row_value(values, [row["name"]], log_text, lambda numbers: worst(row, numbers))
+        if chosen is None:
+            entry.status = f"failed: {reason}"
+        else:
             entry.value = number(chosen) + (f" {row['unit']}" if row.get("unit") else "")
             entry.status = status(row, chosen)
-        else:
-            entry.status = f"failed: {one_line(logged.get(name, 'no value in values.csv'))}"
         entries.append(entry)
     return entries
 
 
 def collect(config, runs, benches, corners):
     """Entries for every row of every bench at every corner, and the netlists used."""
-    runs = Path(runs)
-    if not runs.is_dir():
-        raise ResultError(f"there is no run folder {runs}")
-    known = {corner.get("name") for corner in config["corner"]}
-    if missing := [corner for corner in corners if corner not in known]:
-        raise ResultError(f"the configuration has no corner {', '.join(missing)}")
+    runs = run_folder(runs)
+    check_corners(config, corners)
 
     entries, netlists = [], set()
     for bench in benches:
@@ -123,41 +112,17 @@ def collect(config, runs, benches, corners):
         if not rows:
             raise ResultError(f"no row of the configuration reads bench {bench}")
         for corner in corners:
-            log = runs / f"{bench}.{corner}.log"
-            try:
-                log_text = log.read_text()
-            except (OSError, UnicodeDecodeError) as error:
-                raise ResultError(f"no record of {bench} at {corner}: {error}") from error
-
-            table = runs / f"{bench}.{corner}" / "spec" / "values.csv"
-            values = read_values(table) if table.exists() else None
-            for name, found in (values or {}).items():
-                if name not in [row["name"] for row in rows]:
-                    raise ResultError(f"{table}: row {name} is no row of bench {bench}")
-                for _, where, _ in found:
-                    if where.split()[0] != corner:
-                        raise ResultError(f"{table}: row {name} was run at {where}, not at {corner}")
-            kind = netlist_kind(runs / f"{bench}.{corner}")
-            if kind:
+            record = read_run(runs, f"{bench}.{corner}", bench, corner, [row["name"] for row in rows],
+                              lambda where, corner=corner: where.split()[0] == corner)
+            if kind := netlist_kind(record.folder):
                 netlists.add((kind, bench))
-            entries += judge_run(rows, bench, corner, values, log_text)
+            entries += judge_run(rows, bench, corner, record.values, record.log)
     return entries, netlists
 
 
 # ==============================================================================
 # Document
 # ==============================================================================
-def netlist_words(netlists):
-    kinds = {}
-    for kind, bench in sorted(netlists):
-        kinds.setdefault(kind, []).append(bench)
-    if set(kinds) <= {"schematic"}:
-        return ("Every figure is a schematic simulation (transistors with junction areas and "
-                "estimated wire loads, no extracted layout).")
-    parts = [f"{kind} for {', '.join(benches)}" for kind, benches in kinds.items()]
-    return "The figures come from these netlists, read from the netlist of each run: " + "; ".join(parts) + "."
-
-
 def corner_lines(config, corners):
     by_name = {corner["name"]: corner for corner in config["corner"]}
     lines = []
@@ -189,18 +154,15 @@ def passive_words(config, corners):
 
 
 def render(config, entries, netlists, benches, corners, command, label, root):
-    commit, date = label
     columns = ["Bench", "Corner", "Row", "Limit", "Value", "Status"]
     widths = [12, 12, 20, 14, 12, 30]
 
     doc = title("Block benches at the corner crossings", "=", over=True)
-    doc += paragraph(
-        "Each block's shortest testbench is run once, outside CI, at the corners where the ranges of "
-        "process, supply and temperature of the specification cross. The figures below come from "
-        f"``{command}`` on commit {commit}, {date}, which runs ``signoff sim design/crossings.toml "
-        f"BENCH --corner CORNER --samples 0`` for every bench and corner. {netlist_words(netlists)} "
-        "This file is generated by scripts/crossings_table.py from the values.csv of each run and is "
-        "not edited by hand.")
+    doc += provenance(
+        command, label, "``signoff sim design/crossings.toml BENCH --corner CORNER --samples 0`` for every "
+        "bench and corner", "scripts/crossings_table.py", "the values.csv of each run", netlist_words(netlists),
+        lead="Each block's shortest testbench is run once, outside CI, at the corners where the ranges of "
+             "process, supply and temperature of the specification cross.")
 
     doc += title("1 Corners", "=")
     doc += list_table("The crossing corners are listed below. Resistors and capacitors are typical "
@@ -230,7 +192,7 @@ def render(config, entries, netlists, benches, corners, command, label, root):
                       "judged here at every crossing too. A reported row has no limit.", columns,
                       [[entry.bench, entry.corner, entry.row, entry.limit, entry.value, entry.status]
                        for entry in entries], widths)
-    return "\n".join(doc).rstrip() + "\n"
+    return document(doc)
 
 
 # ==============================================================================
@@ -241,23 +203,18 @@ def main(argv):
     parser.add_argument("--benches", required=True, help="bench names, separated by spaces")
     parser.add_argument("--corners", required=True, help="corner names, separated by spaces")
     args = parser.parse_args(argv)
+    benches, corners = args.benches.split(), args.corners.split()
 
-    try:
+    def build():
         config = load_config(args.config, args.root)
-        entries, netlists = collect(config, args.runs, args.benches.split(), args.corners.split())
-        text = render(config, entries, netlists, args.benches.split(), args.corners.split(), args.command,
-                      run_label(args.root), args.root)
-    except ResultError as error:
-        print(f"crossings_table: {error}", file=sys.stderr)
-        return 1
+        entries, netlists = collect(config, args.runs, benches, corners)
+        text = render(config, entries, netlists, benches, corners, args.command, run_label(args.root), args.root)
+        missed = [entry for entry in entries if not entry.settled]
+        return text, [f"{len(entries)} rows, {len(missed)} missed or without a figure",
+                      *(f"{entry.bench} at {entry.corner}: {entry.row} {entry.value} {entry.status}"
+                        for entry in missed)]
 
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    missed = [entry for entry in entries if not entry.settled]
-    print(f"crossings_table: {len(entries)} rows, {len(missed)} missed or without a figure; wrote {args.out}")
-    for entry in missed:
-        print(f"  {entry.bench} at {entry.corner}: {entry.row} {entry.value} {entry.status}")
-    return 0
+    return publish("crossings_table", args.out, build)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from run_records import ResultError, list_table, paragraph, run_label, title
+from results_table import ResultError, list_table, paragraph, run_label, title
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model as bench  # noqa: E402
@@ -41,11 +41,21 @@ PRBS_PERIOD = 511
 WAKE_FRAME = (0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0)
 
 # ------------------------------------------------------------------ records
-BER_CASES = (("tt", 0.030), ("ss_cold", 0.030), ("ff_hot", 0.030), ("tt", 0.015))
+# pin-set cases of the chain rows, then the adaptive mode over the rated range
+BER_CASES = (("tt", 0.030, 0), ("ss_cold", 0.030, 0), ("ff_hot", 0.030, 0), ("tt", 0.015, 0),
+             ("tt", 0.020, 1), ("ss_cold", 0.020, 1), ("ff_hot", 0.020, 1),
+             ("tt", 0.030, 1), ("ss_cold", 0.030, 1), ("ff_hot", 0.030, 1),
+             ("tt", 0.500, 1), ("ss_cold", 0.500, 1), ("ff_hot", 0.500, 1))
+ADAPTIVE_CODE = 0
+LARGEST_PEAK = 1.0
 SEARCH_AMPLITUDE = 0.030
 SEARCH_CORNERS = ("tt", "ss_cold", "ff_hot")
 SEARCH_PHASE_CORNER = "tt"
 STEP_AMPLITUDES = tuple(round(0.005 + 0.0025 * index, 4) for index in range(23))
+
+# window of cmp about each rising clock edge in the adaptive mode, as model.inc
+WINDOW_BEFORE = 0.3e-6
+WINDOW_AFTER = 0.2e-6
 DRIFT_BITS = 1000
 TRANSISTOR_CONFIG = "design/records.toml"
 TRANSISTOR_BENCH = "carrierseq"
@@ -209,6 +219,21 @@ def stepped_back(log):
     return [float(match) for match in re.findall(r"XSPICE time is behind vtime:\s*XSPICE\s+(\S+)", log)]
 
 
+def boundary_distance(time_s):
+    """Time from the nearest bit boundary (a falling clock edge)."""
+    phase = time_s % BIT
+    return min(phase, BIT - phase)
+
+
+REVERSAL = re.compile(r"time reversal \(\S+->\S+\) in Icarus Shim VPI")
+
+
+def in_window(time_s):
+    """True within the cmp window about a rising clock edge (the bit centres)."""
+    phase = (time_s - 0.5 * BIT) % BIT
+    return phase <= WINDOW_AFTER or phase >= BIT - WINDOW_BEFORE
+
+
 def need(found, names, where):
     missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
@@ -310,6 +335,11 @@ class Trial:
     note: str = ""
     result: dict = dataclasses.field(default_factory=dict)
     failure: str = ""
+    adapt: int = 0
+
+    @property
+    def setting(self):
+        return "adaptive" if self.adapt else f"code {self.code}"
 
     @property
     def tp(self):
@@ -337,6 +367,7 @@ def deck_text(root, corner, trial, noisy, logic):
              f".include {folder / 'wurx.model'}",
              f".param t_rst = {T_RST:.9g}", f".param t_start = {T_START:.9g}",
              f".param thr_code = {trial.code}", f".param hyst = {trial.hyst}",
+             f".param adapt = {trial.adapt}",
              f'.model trim_sar d_cosim simulation="ivlng" sim_args=["{Path(logic).resolve()}"] delay=1n',
              f".include {root / 'benches' / 'records' / 'model.inc'}"]
     lines += pwl_lines("Venv", "env", keyed_envelope(trial.stream, trial.stream_start, trial.amplitude,
@@ -404,7 +435,11 @@ def run_trial(root, runs, corner, trial, logic=None):
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
         raise ResultError(f"{trial.name}: ngspice ended with code {result.returncode} (see {folder}/deck.log)")
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    # The shim reports every call that ngspice makes behind Icarus as an
+    # error. Those calls are counted below with stepped_back, so they are no
+    # failure of the run here.
+    errors = [line.strip() for line in log.splitlines()
+              if re.match(r"\s*error\b", line, re.I) and not REVERSAL.search(line)]
     if errors:
         raise ResultError(f"{trial.name}: {errors[0]} (see {folder}/deck.log)")
 
@@ -413,15 +448,19 @@ def run_trial(root, runs, corner, trial, logic=None):
         found, ["t_done", "t_rel", "t_cal", "trim_code", "bb_released", "bb_start"], f"{trial.name}/deck.log")
     if not t_done < trial.tp:
         raise ResultError(f"{trial.name}: done rose at {t_done:.6g} s, after the first bit at {trial.tp:.6g} s")
-    early = [when for when in stepped_back(log) if when <= t_done]
+    behind = stepped_back(log)
+    early = [when for when in behind if when <= t_done]
     if early:
         raise ResultError(f"{trial.name}: ngspice stepped back behind Icarus at {early[0]:.6g} s, before done")
+    late = [when for when in behind if when > t_done]
     data, bb = read_centres(folder / "centres.txt", trial.tp, trial.decode_count)
     decoded = decode(data, corner.vdd)
     trial.result = {"t_done": t_done, "t_rel": t_rel, "t_cal": t_cal, "trim_code": int(round(code)),
                     "decoded": decoded,
                     "bb": [value - corner.card["vref"] for value in bb], "seconds": time.monotonic() - began,
-                    "bb_released": released - corner.card["vref"], "bb_start": begun - corner.card["vref"]}
+                    "bb_released": released - corner.card["vref"], "bb_start": begun - corner.card["vref"],
+                    "behind": len(late), "behind_in_window": sum(1 for when in late if in_window(when)),
+                    "behind_from_boundary": max((boundary_distance(when) for when in late), default=0.0)}
     if noisy:
         trial.result["noise_rms"], = need(found, ["noise_rms"], f"{trial.name}/deck.log")
     trial.result["errors"] = count_errors(trial.sent, decoded)
@@ -449,12 +488,17 @@ def code_for(amplitude):
     return (3, 1) if amplitude > 0.02 else (1, 0)
 
 
+def trial_name(corner, amplitude, code, adapt):
+    return f"{corner}_{round(amplitude * 1e4):03d}_" + ("adaptive" if adapt else f"code{code}")
+
+
 def ber_trials(bits, seed):
     trials = []
-    for index, (corner, amplitude) in enumerate(BER_CASES):
-        code, hyst = code_for(amplitude)
-        trials.append(Trial(f"{corner}_{round(amplitude * 1e4):03d}_code{code}", corner, amplitude, code, hyst,
-                            prbs9(bits), pattern_start(), bits, seed=seed + index, note="PRBS-9 with noise"))
+    for index, (corner, amplitude, adapt) in enumerate(BER_CASES):
+        code, hyst = (ADAPTIVE_CODE, 0) if adapt else code_for(amplitude)
+        trials.append(Trial(trial_name(corner, amplitude, code, adapt), corner, amplitude, code, hyst,
+                            prbs9(bits), pattern_start(), bits, seed=seed + index, note="PRBS-9 with noise",
+                            adapt=adapt))
     return trials
 
 
@@ -463,14 +507,16 @@ def sweep_codes(amplitude):
     return [(1, 0)] + ([(3, 1)] if amplitude >= 0.02 else [])
 
 
-def sweep_trials(amplitudes, corners, bits, seed):
+def sweep_trials(amplitudes, corners, bits, seed, adaptive=()):
+    """Pin-set runs at the amplitudes, then adaptive runs at their own, corner by corner."""
     trials = []
     for corner in corners:
-        for amplitude in amplitudes:
-            for code, hyst in sweep_codes(amplitude):
-                trials.append(Trial(f"{corner}_{round(amplitude * 1e4):03d}_code{code}", corner, amplitude, code,
-                                    hyst, prbs9(bits), pattern_start(), bits, seed=seed + len(trials),
-                                    note="PRBS-9 with noise"))
+        cases = [(amplitude, code, hyst, 0) for amplitude in amplitudes for code, hyst in sweep_codes(amplitude)]
+        cases += [(amplitude, ADAPTIVE_CODE, 0, 1) for amplitude in adaptive]
+        for amplitude, code, hyst, adapt in cases:
+            trials.append(Trial(trial_name(corner, amplitude, code, adapt), corner, amplitude, code, hyst,
+                                prbs9(bits), pattern_start(), bits, seed=seed + len(trials),
+                                note="PRBS-9 with noise", adapt=adapt))
     return trials
 
 
@@ -583,12 +629,14 @@ def corner_words(corners, codes):
         sigmas = ", ".join(f"code {code}: {mv(corner.sigma(code)[0])}" for code in codes if code in corner.sigmas)
         rows.append([name, f"{corner.card['gain']:.4g}", f"{corner.card['f_hp']:.3g}",
                      mv(corner.card["thr_tap1"]), mv(corner.card["thr_tap3"]), mv(corner.card["hyst"]), sigmas])
+    measured = ",".join(str(code) for code in sorted({code for corner in corners.values() for code in corner.sigmas}))
     return list_table(
         "The cards and sigmas of the invocation are given below. The Makefile's record-corners runs the "
-        "model bench (``signoff sim signoff/wurx.toml model``, core extracted, bias, detector and baseband "
-        "schematic) and ``signoff sim design/records.toml rxsigma --at code=1,3`` once at each corner for "
-        "the whole make command. rxsigma runs the receive-state .noise of benches/rxnoise.py, whose figure "
-        "is the sigma of the chain's margins, from 10 Hz to 300 kHz at the comparator input.",
+        "model bench (``signoff sim signoff/wurx.toml model``, core extracted, bias, detector, baseband and "
+        f"levels schematic) and ``signoff sim design/records.toml rxsigma --at code={measured}`` once at each "
+        "corner for the whole make command. rxsigma runs the receive-state .noise of benches/rxnoise.py, whose "
+        "figure is the sigma of the chain's margins, from 10 Hz to 300 kHz at the comparator input. Code 0 is "
+        "the setting of the thr pins in the adaptive mode.",
         ["Corner", "Gain (V/V)", "f_hp (Hz)", "Tap 1 (mV)", "Tap 3 (mV)", "Hysteresis (mV)", "Sigma (mV rms)"],
         rows, [10, 10, 10, 10, 10, 14, 36])
 
@@ -596,9 +644,38 @@ def corner_words(corners, codes):
 def noise_words():
     return (f"The noise is white Gaussian samples every {1e6 * NOISE_STEP:g} us from numpy's default_rng(seed), "
             f"cut by FFT to {NOISE_BAND[0]:g} Hz to {1e-3 * NOISE_BAND[1]:g} kHz and scaled so that the straight lines "
-            "between the samples have the corner's sigma as rms. An XSPICE filesource adds it at the model's noise "
-            "pin, at the comparator input, from two bits before the first bit to the end, and the rms of that "
-            "pin over the same time, measured in the run, is given as injected. The search runs without noise.")
+            "between the samples have the corner's sigma as rms. An XSPICE filesource drives the model's noise "
+            "pin, which adds it to bb_out ahead of the level samplers and the comparator, from two bits before "
+            "the first bit to the end, and the rms of that pin over the same time, measured in the run, is given "
+            "as injected. The search runs without noise.")
+
+
+def mode_words():
+    return ("In the pin-set runs the threshold code and the hysteresis are those of the chain rows: code 3 with "
+            "hysteresis above 20 mV peak, code 1 without it below. In the adaptive runs adapt is high, the thr "
+            "pins are low (code 0) and the hysteresis is off, and trim_sar drives the level sampler of the model "
+            "from done on. The logic reads cmp only within 0.3 us before to 0.2 us after each rising clock edge "
+            "(benches/records/model.inc), and the runs count the times at which ngspice stepped back behind "
+            "Icarus after done, and how many of them fell within those windows.")
+
+
+def window_words(trials):
+    adaptive = [trial for trial in trials if trial.adapt and not trial.failure]
+    if not adaptive:
+        return []
+    behind = sum(trial.result["behind"] for trial in adaptive)
+    inside = sum(trial.result["behind_in_window"] for trial in adaptive)
+    farthest = max(trial.result["behind_from_boundary"] for trial in adaptive)
+    words = (f"In the adaptive runs ngspice stepped back behind Icarus {behind} times after done, each within "
+             f"{1e6 * farthest:.2g} us of a bit boundary, where the falling clock edge moves the track and share "
+             "switches and the shim reports a time reversal. ")
+    if inside:
+        words += (f"{inside} of them fell within a cmp window, where a decision of the level sampler may have "
+                  "missed an edge of data.")
+    else:
+        words += ("None fell within a cmp window, so every decision of the level sampler saw data as ngspice "
+                  "accepted it.")
+    return paragraph(words)
 
 
 def failed_lines(trials):
@@ -613,21 +690,28 @@ def failure_part(trials):
                       lines, [20, 80])
 
 
+def behind_text(trial):
+    behind, inside = trial.result.get("behind", 0), trial.result.get("behind_in_window", 0)
+    return f"{behind} ({inside})" if trial.adapt else str(behind)
+
+
 def ber_row(trial, corner):
     if trial.failure:
-        return [trial.corner, mv(trial.amplitude, 3), str(trial.code), "on" if trial.hyst else "off",
-                str(trial.decode_count), "failed", "", "", "", str(trial.seed), ""]
+        return [trial.corner, mv(trial.amplitude, 3), trial.setting, "on" if trial.hyst else "off",
+                str(trial.decode_count), "failed", "", "", "", str(trial.seed), "", "", ""]
     errors, ones, zeros = trial.result["errors"]
     first, last = drift(trial)
-    return [trial.corner, mv(trial.amplitude, 3), str(trial.code), "on" if trial.hyst else "off",
+    return [trial.corner, mv(trial.amplitude, 3), trial.setting, "on" if trial.hyst else "off",
             str(trial.decode_count), f"{errors} ({ones}, {zeros})", rate_text(trial),
             f"{mv(corner.sigma(trial.code)[0])} / {mv(trial.result['noise_rms'])}",
-            f"{mv(first, 3)} / {mv(last, 3)}", str(trial.seed), str(trial.result["trim_code"])]
+            f"{mv(first, 3)} / {mv(last, 3)}", str(trial.seed), str(trial.result["trim_code"]),
+            behind_text(trial), f"{trial.result['seconds'] / 60:.1f}"]
 
 
-BER_COLUMNS = ["Corner", "Peak (mV)", "Code", "Hysteresis", "Bits", "Errors (ones, zeros)", "BER",
-               "Sigma asked / injected (mV)", "Zeros, first / last 1000 bits (mV)", "Seed", "Trim code"]
-BER_WIDTHS = [8, 7, 5, 8, 7, 10, 11, 12, 14, 6, 6]
+BER_COLUMNS = ["Corner", "Peak (mV)", "Threshold", "Hysteresis", "Bits", "Errors (ones, zeros)", "BER",
+               "Sigma asked / injected (mV)", "Zeros, first / last 1000 bits (mV)", "Seed", "Trim code",
+               "Steps behind Icarus after done (in windows)", "Run (min)"]
+BER_WIDTHS = [8, 7, 8, 8, 7, 10, 11, 12, 14, 6, 6, 10, 6]
 
 
 def late_errors(trial):
@@ -669,9 +753,8 @@ def render_ber(trials, corners, command, label, seconds, jobs):
         "The compiled model of model/wurx.va, with the parameters of its corner, runs the trim search with "
         "trim_sar in Icarus from reset, as in the chain testbench, and then takes a PRBS-9 (x^9 + x^5 + 1, "
         f"state {PRBS_STATE:#x}) at 100 kb/s from tp, the first bit of the chain's pattern. The data output is "
-        "read at every bit centre and compared with vdd/2, as the chain's decoder does. The threshold code and "
-        "the hysteresis are those of the chain rows: code 3 with hysteresis above 20 mV peak, code 1 without it "
-        "below. " + noise_words() + " For zero errors the BER column gives the 95 % upper bound 3/N.")
+        "read at every bit centre and compared with vdd/2, as the chain's decoder does. " + mode_words() + " "
+        + noise_words() + " For zero errors the BER column gives the 95 % upper bound 3/N.")
     doc += header_words(command, label, f"It ran {len(trials)} model runs, at most {jobs} at a time, in "
                         f"{seconds / 60:.1f} minutes of wall time.",
                         "Every figure comes from the model, with cards from the transistor block runs of the "
@@ -681,18 +764,28 @@ def render_ber(trials, corners, command, label, seconds, jobs):
                       "at the run's threshold code, and the injected rms is measured at the noise pin.",
                       BER_COLUMNS, [ber_row(trial, corners[trial.corner]) for trial in trials], BER_WIDTHS)
     doc += failure_part(trials)
+    doc += window_words(trials)
     doc += drift_words(trials, corners)
     doc += title("2 Cards and noise", "=")
     doc += corner_words(corners, sorted({trial.code for trial in trials}))
+    if any(trial.adapt for trial in trials):
+        doc += level_words(corners)
     return "\n".join(doc).rstrip() + "\n"
 
 
 def render_sweep(trials, corners, command, label, seconds, jobs):
     doc = title("Bit errors against carrier amplitude, model", "=", over=True)
-    doc += paragraph(
-        "The model runs of the bit error record are repeated at each peak amplitude from 5 mV to the rated "
-        "30 mV. Code 1 (13.5 mV at tt) without hysteresis runs at every amplitude, and code 3 (44 mV) with "
-        "hysteresis from 20 mV up, where its trip can be crossed. " + noise_words())
+    pin_set = sorted({mv(trial.amplitude, 3) for trial in trials if not trial.adapt}, key=float)
+    adaptive = sorted({mv(trial.amplitude, 3) for trial in trials if trial.adapt}, key=float)
+    words = "The model runs of the bit error record are repeated at each peak amplitude."
+    if pin_set:
+        words += (f" In the pin-set mode ({pin_set[0]} to {pin_set[-1]} mV) code 1 (13.5 mV at tt) without "
+                  "hysteresis runs at every amplitude, and code 3 (44 mV) with hysteresis from 20 mV up, where "
+                  "its trip can be crossed.")
+    if adaptive:
+        words += (f" The adaptive mode runs at {', '.join(adaptive)} mV with one setting of the pins (adapt high, "
+                  "thr pins low, hysteresis off).")
+    doc += paragraph(words + " " + mode_words() + " " + noise_words())
     doc += header_words(command, label, f"It ran {len(trials)} model runs, at most {jobs} at a time, in "
                         f"{seconds / 60:.1f} minutes of wall time.",
                         "Every figure comes from the model, with cards from the transistor block runs of the "
@@ -704,23 +797,45 @@ def render_sweep(trials, corners, command, label, seconds, jobs):
                           [ber_row(trial, corners[corner]) for trial in at_corner], BER_WIDTHS)
         doc += paragraph(clean_words(at_corner))
     doc += failure_part(trials)
+    doc += window_words(trials)
     doc += drift_words(trials, corners)
     doc += title(f"{len(dict.fromkeys(trial.corner for trial in trials)) + 1} Cards and noise", "=")
     doc += corner_words(corners, sorted({trial.code for trial in trials}))
+    if any(trial.adapt for trial in trials):
+        doc += level_words(corners)
     return "\n".join(doc).rstrip() + "\n"
 
 
 def clean_words(trials):
-    """The amplitudes without a bit error, code by code."""
+    """The amplitudes without a bit error, setting by setting."""
     words = []
-    for code in sorted({trial.code for trial in trials}):
-        runs = sorted((trial for trial in trials if trial.code == code), key=lambda trial: trial.amplitude)
+    for setting in dict.fromkeys(trial.setting for trial in sorted(trials, key=lambda trial: trial.adapt)):
+        runs = sorted((trial for trial in trials if trial.setting == setting), key=lambda trial: trial.amplitude)
         clean = [mv(trial.amplitude, 3) for trial in runs if not trial.failure and trial.result["errors"][0] == 0]
-        if clean:
-            words.append(f"Code {code} read every bit at {', '.join(clean)} mV.")
+        name = setting[0].upper() + setting[1:]
+        if len(clean) == len(runs):
+            words.append(f"{name} read every bit at every amplitude ({', '.join(clean)} mV).")
+        elif clean:
+            words.append(f"{name} read every bit at {', '.join(clean)} mV.")
         else:
-            words.append(f"Code {code} lost bits at every amplitude.")
+            words.append(f"{name} lost bits at every amplitude.")
     return " ".join(words)
+
+
+def level_words(corners):
+    rows = []
+    for name, corner in corners.items():
+        card = corner.card
+        if "divider_k" not in card:
+            rows.append([name, "not in the card", "", "", "", ""])
+            continue
+        rows.append([name, f"{card['divider_k']:.4f}", f"{card['ratio_one']:.3g}", f"{card['ratio_zero']:.3g}",
+                     mv(card["vfloor"]), mv(card["vfloor2"])])
+    return list_table(
+        "The level parameters of the cards are given below, from the levels run of the model bench (the levels "
+        "leaf with its controls driven directly, one share into each level and one copy).",
+        ["Corner", "Divider k", "C1 / C_sample", "C0 / C_sample", "vfloor - vref (mV)", "vfloor2 - vref (mV)"],
+        rows, [12, 14, 16, 16, 20, 20])
 
 
 # ==============================================================================
@@ -734,7 +849,16 @@ class TransistorRun:
     failure: str = ""
 
 
-def read_transistors(folder):
+def signoff_verdict(log_text):
+    """What signoff sim said of the tt run: None for figures, else its message."""
+    for line in log_text.splitlines():
+        if line.startswith(f"{TRANSISTOR_BENCH} tt"):
+            said = line.split(":", 1)[1].strip() if ":" in line else line
+            return None if re.match(r"^\w+=", said) else said
+    return "signoff sim printed no line for the run"
+
+
+def read_transistors(folder, log):
     runs = sorted(Path(folder).glob(f"spec/{TRANSISTOR_BENCH}/tt*/run.log"))
     if not runs:
         return TransistorRun(Path(folder), {}, "", f"no run log of {TRANSISTOR_BENCH} in {folder}")
@@ -745,6 +869,15 @@ def read_transistors(folder):
     missing = [name for name in names if name not in found]
     if missing or not match:
         return TransistorRun(runs[-1].parent, found, "", "the run printed no " + ", ".join(missing or ["decoded bits"]))
+
+    # A run that signoff sim voided (an ngspice error, a time-out) is no
+    # result, whatever figures its log holds.
+    try:
+        verdict = signoff_verdict(Path(log).read_text(errors="replace"))
+    except OSError as error:
+        verdict = f"cannot read {log}: {error}"
+    if verdict:
+        return TransistorRun(runs[-1].parent, found, match.group(1), f"signoff sim: {verdict}")
     return TransistorRun(runs[-1].parent, found, match.group(1))
 
 
@@ -1022,6 +1155,8 @@ def parser():
         if name == "sweep":
             one.add_argument("--amplitudes", required=True, help="carrier peaks in volts, separated by spaces")
             one.add_argument("--corners", required=True, help="corner names, separated by spaces")
+            one.add_argument("--adaptive-amplitudes", default="",
+                             help="carrier peaks of the adaptive mode in volts, separated by spaces")
         if name == "search":
             one.add_argument("--frames", type=int, required=True, help="wake frames after tp")
     return top
@@ -1034,7 +1169,7 @@ def amplitudes(text):
             volts = float(word)
         except ValueError:
             raise ResultError(f"{word!r} is not an amplitude in volts") from None
-        if not (math.isfinite(volts) and 0 < volts <= 0.1):
+        if not (math.isfinite(volts) and 0 < volts <= LARGEST_PEAK):
             raise ResultError(f"{word!r} is not a carrier peak in volts")
         found.append(volts)
     if not found or len(set(found)) != len(found):
@@ -1042,9 +1177,13 @@ def amplitudes(text):
     return found
 
 
+def transistor_log_path(runs):
+    return Path(runs) / f"{TRANSISTOR_BENCH}.log"
+
+
 def start_transistors(root, runs):
     folder = Path(runs).resolve() / TRANSISTOR_BENCH
-    log = open(Path(runs) / f"{TRANSISTOR_BENCH}.log", "w")
+    log = open(transistor_log_path(runs), "w")
     command = ["nice", "-n", "5", "signoff", "sim", TRANSISTOR_CONFIG, TRANSISTOR_BENCH, "--corner", "tt", "-j", "1",
                "--out", str(folder)]
     log.write(" ".join(command) + "\n")
@@ -1079,7 +1218,8 @@ def main(argv):
         elif args.record == "sweep":
             if args.bits < 10000:
                 raise ResultError(f"{args.bits} bits are fewer than the record's 10000")
-            trials = sweep_trials(amplitudes(args.amplitudes), args.corners.split(), args.bits, args.seed)
+            adaptive = amplitudes(args.adaptive_amplitudes) if args.adaptive_amplitudes.strip() else []
+            trials = sweep_trials(amplitudes(args.amplitudes), args.corners.split(), args.bits, args.seed, adaptive)
         else:
             if args.frames < 1:
                 raise ResultError("the search record needs at least one frame after tp")
@@ -1096,7 +1236,7 @@ def main(argv):
             finally:
                 process.wait()
                 log.close()
-            transistors = read_transistors(folder)
+            transistors = read_transistors(folder, transistor_log_path(args.runs))
             text = render_search(trials, corners, transistors, args.command, label, time.monotonic() - began,
                                  max(1, args.jobs - 1), args.root)
         else:

@@ -1,40 +1,89 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# range_table.py : wake pattern decoding over the input range
+# range_table.py : adaptive threshold mode over the input range
 # ==============================================================================
-"""Write doc/results/range.rst from the chain runs of make range."""
+"""Write doc/results/range.rst from the adaptive and adaptshift runs of make range."""
 
 import dataclasses
 import math
 import re
 import sys
-from pathlib import Path
 
-from run_records import (ResultError, list_table, load_config, logged_rows, number, one_line,
-                         paragraph, read_values, record_parser, run_failure, run_label, title)
+from results_table import (ResultError, bench_rows, check_corners, document, list_table, load_config,
+                           netlist_kind, netlist_words, number, one_line, paragraph, printed_values,
+                           provenance, publish, read_log, read_run, record_parser, run_failure, run_folder,
+                           run_label, title)
 
-BENCH = "chain"
-ERRORS_FIGURE = "chain.bit_errors"
-MARGIN_FIGURE = "chain.margin_sigma"
-AMPLITUDE_PARAMETER = "rf_peak"
-EXTRACTED_LINE = re.compile(r"^\* (\S+), extracted by ", re.M)
-SLOPES_LINE = re.compile(r"^trip_slopes_mv_per_us = (.*)$", re.M)
+BENCH        = "adaptive"
+EARLY_BENCH  = "adaptshift"
+EARLY_CORNER = "tt"
+EARLY_FOLDER = "shift"
+EARLY_LABEL  = "tt, clock 2.5 us early"
+AMPLITUDE    = "rf_peak"
+SENT         = "001011001100"
+MARGIN_BAR   = 6.0
+LATENCY_BAR  = 3.5
+
+DECK_FIGURES   = ("bit_errors", "latency_rise_us", "latency_fall_us", "stray_edges", "lowest_one_mv",
+                  "highest_zero_mv", "idd_ua")
+MARGIN_FIGURES = ("margin_one_sigma", "margin_zero_sigma")
+OTHER_FIGURES  = ("latency_us", "margin_sigma", "margin_idle_sigma", "margin_first_sigma", "noise_sigma_mv")
+DECODED_LINE   = re.compile(r"^decoded bits (\S*), sent (\S*)\s*$", re.M)
+STATUS_LINE    = re.compile(r"^signoff sim exit status (\d+)\s*$", re.M)
 
 
 @dataclasses.dataclass
 class Run:
     corner: str
     amplitude: float
-    errors: float | None = None
-    margin: float | None = None
-    errors_reason: str = ""
-    margin_reason: str = ""
-    extracted: frozenset | None = None
-    slopes: tuple = ()
+    early: bool = False
+    figures: dict = dataclasses.field(default_factory=dict)
+    decoded: str = ""
+    failure: str = ""
+    margin_failure: str = ""
+    kind: str | None = None
 
     @property
-    def decoded(self):
-        return self.errors == 0
+    def label(self):
+        return EARLY_LABEL if self.early else self.corner
+
+    @property
+    def errors(self):
+        return None if self.failure else round(self.figures["bit_errors"])
+
+    @property
+    def stray(self):
+        return None if self.failure else round(self.figures["stray_edges"])
+
+    @property
+    def margin(self):
+        """Least of the one, zero and idle margins in sigma, or None."""
+        found = [self.figures[name] for name in (*MARGIN_FIGURES, "margin_idle_sigma") if name in self.figures]
+        return min(found) if found and not self.failure else None
+
+    @property
+    def latency(self):
+        """Longer of the rise and fall latency in us, or None."""
+        if self.failure:
+            return None
+        return max(self.figures["latency_rise_us"], self.figures["latency_fall_us"])
+
+    def misses(self):
+        """Every bar that the run misses, each with its figure."""
+        if self.failure:
+            return [f"failed: {self.failure}"]
+        found = []
+        if self.errors:
+            found.append(f"{self.errors} bit error{'s' * (self.errors != 1)}")
+        if self.margin is None:
+            found.append(f"no margin, {self.margin_failure}")
+        elif self.margin < MARGIN_BAR:
+            found.append(f"margin {number(self.margin)} sigma")
+        if self.latency > LATENCY_BAR:
+            found.append(f"latency {number(self.latency)} us")
+        if self.stray:
+            found.append(f"{self.stray} stray edge{'s' * (self.stray != 1)}")
+        return found
 
 
 # ==============================================================================
@@ -58,19 +107,12 @@ def amplitudes(text):
     return found
 
 
-def figure_rows(config, figure):
-    names = [row["name"] for row in config["spec"] if row.get("figure") == figure]
-    if not names:
-        raise ResultError(f"no row of the configuration reads {figure}")
-    return names
-
-
 def run_point(where):
     """(corner, amplitude) of a where field such as 'tt rf_peak=0.1', or None."""
     corner, *settings = where.split() or [""]
     for setting in settings:
         name, _, value = setting.partition("=")
-        if name == AMPLITUDE_PARAMETER:
+        if name == AMPLITUDE:
             try:
                 return corner, float(value)
             except ValueError:
@@ -78,120 +120,156 @@ def run_point(where):
     return None
 
 
+def check_bench(config, bench, path):
+    if not any(entry.get("name") == bench for entry in config["bench"]):
+        raise ResultError(f"the configuration {path} has no bench {bench}")
+
+
 # ==============================================================================
 # Run records
 # ==============================================================================
-def figure_value(values, rows, log_text, pick):
-    """(value, reason): the value of the rows that read one figure, or why there is none."""
-    numbers = [value for name in rows for value, _, _ in values.get(name, [])] if values is not None else []
-    if numbers:
-        return pick(numbers), ""
-    if values is None:
-        return None, one_line(run_failure(log_text))
-    logged = logged_rows(log_text)
-    reasons = [logged[name] for name in rows if name in logged]
-    return None, one_line(reasons[0] if reasons else "no value in values.csv")
-
-
-def extracted_cells(folder):
-    """Cells that the run simulated from their extracted layout, or None if it left no netlist."""
-    # values.csv marks a run "schematic" as soon as one cell has no layout, so the
-    # netlist that signoff sim wrote for the run is read instead.
-    netlists = sorted(folder.glob(f"spec/{BENCH}/*/cells.spice"))
-    if not netlists:
-        return None
-    try:
-        return frozenset(name for path in netlists for name in EXTRACTED_LINE.findall(path.read_text()))
-    except (OSError, UnicodeDecodeError) as error:
-        raise ResultError(f"cannot read the netlist of {folder}: {error}") from error
-
-
-def trip_slopes(folder):
-    """(up, down) slope of the comparator input at the trip points, from the deck's own log."""
-    found = []
-    for path in sorted(folder.glob(f"spec/{BENCH}/*/run.log")):
-        try:
-            found += SLOPES_LINE.findall(path.read_text(errors="replace"))
-        except OSError as error:
-            raise ResultError(f"cannot read {path}: {error}") from error
+def exit_status(log, about):
+    found = STATUS_LINE.findall(log)
     if not found:
-        return ()
+        raise ResultError(f"the log of {about} does not end with the exit status of signoff sim")
+    return int(found[-1])
+
+
+def point_folder(folder, bench, corner, volts):
+    """The one point folder of a run, or None when signoff sim left none."""
+    points = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+    if not points:
+        return None
+    if len(points) > 1:
+        raise ResultError(f"{folder} holds runs of other points: {', '.join(path.name for path in points)}")
+    match = re.fullmatch(rf"{re.escape(corner)}_{AMPLITUDE}_(.+)", points[0].name)
     try:
-        slopes = tuple(float(word) for word in found[-1].split())
+        placed = match is not None and float(match.group(1)) == volts
     except ValueError:
-        slopes = ()
-    if len(slopes) != 2 or not all(map(math.isfinite, slopes)):
-        raise ResultError(f"{folder}: trip slopes {found[-1]!r} are not two numbers")
-    return slopes
+        placed = False
+    if not placed:
+        raise ResultError(f"{points[0]} is no run at {corner} {AMPLITUDE}={volts:g}")
+    return points[0]
 
 
-def read_run(runs, config, corner, text, volts):
-    name = f"{corner}.{text}"
-    log = runs / f"{name}.log"
-    try:
-        log_text = log.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ResultError(f"no record of {BENCH} at {corner}, {text} V: {error}") from error
+def last_line(text, prefix):
+    found = [line.strip() for line in text.splitlines() if line.strip().startswith(prefix)]
+    return one_line(found[-1]) if found else None
 
-    table = runs / name / "spec" / "values.csv"
-    values = read_values(table) if table.exists() else None
-    chain_rows = {row["name"] for row in config["spec"] if row.get("figure", "").rpartition(".")[0] == BENCH}
-    for row, found in (values or {}).items():
-        if row not in chain_rows:
-            raise ResultError(f"{table}: row {row} is no row of bench {BENCH}")
-        for _, where, _ in found:
-            if run_point(where) != (corner, volts):
-                raise ResultError(f"{table}: row {row} was run at {where!r}, not at {corner} "
-                                  f"{AMPLITUDE_PARAMETER}={text}")
 
-    run = Run(corner, volts, extracted=extracted_cells(runs / name), slopes=trip_slopes(runs / name))
-    run.errors, run.errors_reason = figure_value(values, figure_rows(config, ERRORS_FIGURE), log_text, max)
-    run.margin, run.margin_reason = figure_value(values, figure_rows(config, MARGIN_FIGURE), log_text, min)
-    if run.errors is not None and (run.errors < 0 or run.errors != int(run.errors)):
-        raise ResultError(f"{table}: {run.errors} is not a count of bit errors")
+def read_decoded(run, text, source):
+    found = DECODED_LINE.findall(text)
+    if not found:
+        raise ResultError(f"{source}: bit_errors is printed but not the decoded bits")
+    decoded, sent = found[-1]
+    if sent != SENT or not re.fullmatch(rf"[01]{{{len(SENT)}}}", decoded):
+        raise ResultError(f"{source}: 'decoded bits {decoded}, sent {sent}' is no decode of {SENT}")
+    if sum(bit != sent_bit for bit, sent_bit in zip(decoded, SENT)) != run.errors:
+        raise ResultError(f"{source}: {run.errors} bit errors, but {decoded} was decoded for {SENT}")
+    run.decoded = decoded
+
+
+def check_figures(run, source):
+    figures = run.figures
+    if bad := [name for name, value in figures.items() if not math.isfinite(value)]:
+        raise ResultError(f"{source}: {', '.join(bad)} is not a number")
+    if missing := [name for name in DECK_FIGURES if name not in figures]:
+        raise ResultError(f"{source}: bit_errors is printed but not {', '.join(missing)}")
+    for name in ("bit_errors", "stray_edges"):
+        if figures[name] < 0 or figures[name] != int(figures[name]):
+            raise ResultError(f"{source}: {name} = {figures[name]:g} is not a count")
+    if min(figures["latency_rise_us"], figures["latency_fall_us"]) < 0:
+        raise ResultError(f"{source}: a latency is negative")
+    if "latency_us" in figures and not math.isclose(figures["latency_us"], run.latency, rel_tol=1e-3):
+        raise ResultError(f"{source}: latency_us is {figures['latency_us']:g}, not the longer of rise and fall")
+
+    printed = [name for name in MARGIN_FIGURES if name in figures]
+    if printed and len(printed) < len(MARGIN_FIGURES):
+        raise ResultError(f"{source}: {printed[0]} is printed without the other margin")
+    if printed and "margin_sigma" in figures:
+        least = min(figures[name] for name in MARGIN_FIGURES)
+        if not math.isclose(figures["margin_sigma"], least, rel_tol=1e-3, abs_tol=1e-3):
+            raise ResultError(f"{source}: margin_sigma is {figures['margin_sigma']:g}, not the least of one and zero")
+
+
+def read_point(runs, config, name, bench, corner, text, volts, early=False):
+    """One run of the sweep. A run that signoff sim failed, or that decoded nothing, keeps the reason."""
+    at = f"{corner} {AMPLITUDE}={text}"
+    about = f"{bench} at {at}"
+    record = read_run(runs, name, bench, at, {row["name"] for row in bench_rows(config, bench)},
+                      lambda where: run_point(where) == (corner, volts))
+    run = Run(corner, volts, early, kind=netlist_kind(record.folder))
+    if exit_status(record.log, about):
+        run.failure = one_line(run_failure(STATUS_LINE.sub("", record.log)))
+        return run
+    folder = point_folder(record.folder, bench, corner, volts)
+    if folder is None:
+        run.failure = "signoff sim left no run folder"
+        return run
+
+    # figures of the deck and of its post script
+    deck = read_log(folder / "run.log", about, errors="replace")
+    post = read_log(folder / "post.log", about, errors="replace") if (folder / "post.log").exists() else ""
+    printed = printed_values(deck + "\n" + post)
+    run.figures = {name: printed[name] for name in (*DECK_FIGURES, *MARGIN_FIGURES, *OTHER_FIGURES)
+                   if name in printed}
+    if "bit_errors" not in run.figures:
+        run.failure = last_line(deck, "decode:") or "the deck printed no bit_errors"
+        return run
+
+    source = folder / "run.log"
+    check_figures(run, source)
+    read_decoded(run, deck, source)
+    if run.margin is None:
+        run.margin_failure = last_line(post, "rxnoise:") or "the post script printed none"
     return run
 
 
-def collect(config, runs, sweep, corners):
-    """Every run of the sweep at every corner."""
-    runs = Path(runs)
-    if not runs.is_dir():
-        raise ResultError(f"there is no run folder {runs}")
-    known = {corner.get("name") for corner in config["corner"]}
-    if missing := [corner for corner in corners if corner not in known]:
-        raise ResultError(f"the configuration has no corner {', '.join(missing)}")
+def collect(configs, runs, sweep, corners):
+    """Every run of the sweep at every corner, and each amplitude once with the early clock."""
+    (config, config_path), (early_config, early_path) = configs
+    runs = run_folder(runs)
     if not corners:
         raise ResultError("the sweep has no corner")
+    check_corners(config, corners)
+    check_corners(early_config, [EARLY_CORNER])
+    check_bench(config, BENCH, config_path)
+    check_bench(early_config, EARLY_BENCH, early_path)
 
-    return [read_run(runs, config, corner, text, volts) for text, volts in sweep for corner in corners]
+    found = []
+    for text, volts in sweep:
+        found += [read_point(runs, config, f"{corner}.{text}", BENCH, corner, text, volts) for corner in corners]
+        found.append(read_point(runs, early_config, f"{EARLY_FOLDER}.{EARLY_CORNER}.{text}", EARLY_BENCH,
+                                EARLY_CORNER, text, volts, early=True))
+    return found
 
 
 # ==============================================================================
 # Rating
 # ==============================================================================
-def rated_amplitude(runs):
-    """Largest amplitude up to which every run decoded with zero errors, or None."""
-    rated = None
-    for run in sorted(runs, key=lambda run: run.amplitude):
-        if not run.decoded:
-            break
-        rated = run.amplitude
-    return rated
+def rated_span(sweep_volts, passing):
+    """(lowest, highest) of the longest run of consecutive sweep amplitudes in passing, or None.
+
+    Of two equally long runs the lower is taken.
+    """
+    best, current = [], []
+    for volts in sorted(sweep_volts):
+        current = current + [volts] if volts in passing else []
+        if len(current) > len(best):
+            best = current
+    return (best[0], best[-1]) if best else None
 
 
-def corner_ratings(runs, corners):
-    return {corner: rated_amplitude([run for run in runs if run.corner == corner]) for corner in corners}
+def passing(runs):
+    return {run.amplitude for run in runs if not run.misses()}
 
 
-def rated_range(ratings):
-    """Least rating over the corners, or None when a corner has none."""
-    if not ratings or None in ratings.values():
-        return None
-    return min(ratings.values())
-
-
-def first_failure(runs):
-    return next((run for run in sorted(runs, key=lambda run: run.amplitude) if not run.decoded), None)
+def common_span(runs, corners, sweep_volts):
+    """Rated span over the corners, the early clock left out."""
+    met = set(sweep_volts)
+    for corner in corners:
+        met &= passing([run for run in runs if run.corner == corner and not run.early])
+    return rated_span(sweep_volts, met)
 
 
 # ==============================================================================
@@ -201,156 +279,145 @@ def millivolts(volts):
     return number(volts * 1000)
 
 
-def errors_text(run):
-    return "failed" if run.errors is None else str(int(run.errors))
+def span_text(span):
+    low, high = span
+    return f"{millivolts(low)} mV peak only" if low == high else f"{millivolts(low)} to {millivolts(high)} mV peak"
 
 
-def margin_text(run):
-    return "failed" if run.margin is None else number(run.margin)
+def listed(parts):
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
-def note_text(run):
-    if run.errors is None and run.errors_reason == run.margin_reason:
-        return f"failed: {run.errors_reason}"
-    notes = [f"{label} failed: {reason}" for label, value, reason in
-             (("bit errors", run.errors, run.errors_reason), ("margin", run.margin, run.margin_reason))
-             if value is None]
-    return ". ".join(notes)
+def group_words(label, runs, sweep_volts):
+    where = f"At {label}" if label != EARLY_LABEL else f"At {EARLY_CORNER} with the clock 2.5 us early"
+    span = rated_span(sweep_volts, passing(runs))
+    text = (f"{where} the rated range is {span_text(span)}." if span else
+            f"{where} no amplitude of the sweep meets every bar.")
+    missed = [run for run in sorted(runs, key=lambda run: run.amplitude) if run.misses()]
+    if not missed:
+        return text + " Every run meets every bar."
+    return text + " The bars are missed at " + listed(
+        [f"{millivolts(run.amplitude)} mV ({'; '.join(run.misses())})" for run in missed]) + "."
 
 
-def failure_text(run):
-    if run is None:
-        return "none in the sweep"
-    if run.errors is None:
-        return f"{millivolts(run.amplitude)} mV, failed: {run.errors_reason}"
-    return f"{millivolts(run.amplitude)} mV, {int(run.errors)} bit errors"
+def common_words(runs, corners, sweep_volts):
+    span = common_span(runs, corners, sweep_volts)
+    named = listed(list(corners))
+    if span is None:
+        return f"No amplitude of the sweep meets every bar at every one of the corners {named}."
+    return f"Over the corners {named} the rated input range is {span_text(span)}."
 
 
-def slopes_text(run):
-    return ", ".join(map(number, run.slopes))
+def figure_text(value):
+    return "n/a" if value is None else number(value)
 
 
-def cell_list(cells):
-    if not cells:
-        return "no cell"
-    return f"the cell {next(iter(cells))}" if len(cells) == 1 else f"the cells {' and '.join(sorted(cells))}"
+def run_line(run):
+    if run.failure:
+        return [millivolts(run.amplitude), run.label, "failed", "", "", "", "", "", run.failure]
+    figures = run.figures
+    parts = ", ".join(figure_text(figures.get(name)) for name in (*MARGIN_FIGURES, "margin_idle_sigma"))
+    return [millivolts(run.amplitude), run.label, str(run.errors), run.decoded,
+            "none" if run.margin is None else number(run.margin), "" if run.margin is None else parts,
+            f"{number(figures['latency_rise_us'])}, {number(figures['latency_fall_us'])}", str(run.stray),
+            run.margin_failure]
 
 
-def netlist_words(runs, config_path):
-    kinds = {}
-    for run in runs:
-        if run.extracted is not None:
-            kinds.setdefault(run.extracted, []).append(run)
-    if not kinds:
-        return "No run left its netlist, so whether a cell was extracted cannot be told."
-    if len(kinds) > 1:
-        counts = ", ".join(f"{cell_list(cells)} in {len(found)} runs" for cells, found in sorted(
-            kinds.items(), key=lambda item: sorted(item[0])))
-        return f"The runs differ in the cells simulated from their extracted layout: {counts}."
-    (cells,) = kinds
-    if not cells:
-        return ("Every figure is a schematic simulation (transistors with junction areas and estimated wire "
-                "loads, no extracted layout).")
-    return (f"Every figure is a transistor simulation in which {cell_list(cells)} is extracted from the layout "
-            f"that {config_path} gives, and every other cell is simulated from its schematic.")
+def level_line(run):
+    figures = run.figures
+    return [millivolts(run.amplitude), run.label, number(figures["lowest_one_mv"]),
+            number(figures["highest_zero_mv"]), figure_text(figures.get("margin_first_sigma")),
+            figure_text(figures.get("noise_sigma_mv")), number(figures["idd_ua"])]
 
 
-def range_words(ratings, sweep_volts):
-    rated = rated_range(ratings)
-    lowest, highest = min(sweep_volts), max(sweep_volts)
-    if rated is None:
-        failing = ", ".join(corner for corner, value in ratings.items() if value is None)
-        return (f"No input range can be rated, because at {failing} the run at {millivolts(lowest)} mV "
-                "did not decode the pattern with zero bit errors.")
-    worst = ", ".join(corner for corner, value in ratings.items() if value == rated)
-    text = (f"The rated input range is {millivolts(lowest)} mV to {millivolts(rated)} mV peak, the least "
-            f"over the corners (set by {worst}).")
-    if rated == highest:
-        text += " The sweep ends there, so a larger input was not tried."
-    return text
-
-
-def render(config_path, runs, sweep, corners, command, label):
-    commit, date = label
+def render(paths, runs, sweep, corners, command, label):
+    config_path, early_path = paths
     sweep_volts = [volts for _, volts in sweep]
-    ratings = corner_ratings(runs, corners)
     order = {corner: index for index, corner in enumerate(corners)}
+    ordered = sorted(runs, key=lambda run: (run.amplitude, run.early, order.get(run.corner, 0)))
+    netlists = {(run.kind, EARLY_BENCH if run.early else BENCH) for run in runs if run.kind}
 
-    doc = title("Input range of the receiver", "=", over=True)
+    doc = title("Input range in the adaptive threshold mode", "=", over=True)
     doc += paragraph(
-        "The receiver decodes the 8-bit wake pattern from a 1 kOhm source at carrier amplitudes from the "
-        "30 mV peak of the specification upward. Its input range is rated by the largest amplitude up to "
-        "which the pattern is decoded with zero bit errors at every corner. The chain testbench runs the "
-        "trim search and then sends the pattern at a carrier peak rf_peak. Its post script divides the "
-        "distance of the worst one and the worst zero from the trip points that they must cross by the "
-        ".noise sigma of the receive state, and the smaller of the two is the margin given here. Note "
-        "that the transient itself is noiseless, so a run with zero errors and a margin of a few sigma is "
-        "not a reliable decode. The testbench sets threshold code 3 (44 mV) for every carrier above 20 mV "
-        "peak.")
-    doc += paragraph(
-        f"The figures below come from ``{command}`` on commit {commit}, {date}, which runs ``signoff sim "
-        f"{config_path} {BENCH} --corner CORNER --at {AMPLITUDE_PARAMETER}=AMPLITUDE -j 1`` at "
+        "In the adaptive threshold mode (adapt high) the comparator's reference is taken from the level "
+        "samplers, which hold the received one and zero levels, so one pin setting (thr pins low, "
+        "hysteresis off) serves every carrier amplitude. The adaptive testbench steps the supply up, runs "
+        "the settle sequence and the trim search, and then sends the wake pattern 001011001100, whose first "
+        "two bits are idle, at a carrier peak rf_peak from a 1 kOhm source. The host reads data at its clock edges on the bit "
+        "centres. The adaptshift testbench is the same with the host clock 2.5 us before the bit centres, "
+        "where a bit that follows an edge has not settled.")
+    doc += provenance(
+        command, label,
+        f"``signoff sim {config_path} {BENCH} --corner CORNER --at {AMPLITUDE}=AMPLITUDE -j 1`` at "
         f"{len(sweep)} amplitudes from {millivolts(min(sweep_volts))} to {millivolts(max(sweep_volts))} mV "
-        f"and the corners {', '.join(corners)}. {netlist_words(runs, config_path)} This file is generated by "
-        "scripts/range_table.py from the values.csv and the log of each run and is not edited by hand.")
+        f"and the corners {listed(corners)}, and ``signoff sim {early_path} {EARLY_BENCH} --corner "
+        f"{EARLY_CORNER} --at {AMPLITUDE}=AMPLITUDE -j 1`` at each amplitude",
+        "scripts/range_table.py", "the run.log and post.log of each run and the log of signoff sim",
+        netlist_words(netlists) if netlists else "No run left its netlist.")
 
-    doc += title("1 Rated input range", "=")
-    lines = []
-    for corner in corners:
-        at_corner = [run for run in runs if run.corner == corner]
-        rated = ratings[corner]
-        lines.append([corner, "none" if rated is None else millivolts(rated), failure_text(first_failure(at_corner))])
-    doc += list_table("The table gives, for each corner, the largest amplitude of the sweep up to which every "
-                      "run decoded the pattern with zero bit errors, and the first run that did not.",
-                      ["Corner", "Decoded up to (mV peak)", "First run not decoded"], lines, [16, 24, 60])
-    doc += paragraph(range_words(ratings, sweep_volts))
-
-    doc += title("2 Bit errors and margin", "=")
-    ordered = sorted(runs, key=lambda run: (run.amplitude, order[run.corner]))
+    doc += title("1 Rating", "=")
+    doc += list_table("A run meets the rating when each of its figures meets the bar below.",
+                      ["Figure", "Bar"],
+                      [["Bit errors in the 12 bits of the pattern", "0"],
+                       ["Least margin of the ones, the zeros and the idle bits", f"{number(MARGIN_BAR)} sigma at least"],
+                       ["Longest latency from a carrier edge to the data edge", f"{number(LATENCY_BAR)} us at most"],
+                       ["Stray data edges within the pattern", "0"]], [60, 40])
     doc += paragraph(
-        "Each trip point is read at the data edge on the carrier ramp, so it is off by the slope of the "
-        "comparator input there times the comparator delay. The slopes at the upward and the downward trip "
-        "are given for that reason. The ramp starts at 0.4 of the peak, and where that start already lies "
-        "above the upper trip point the upward edge follows a step, its slope is hundreds of mV/us, and "
-        "the upper trip is read far too high. The margin of such a run is understated and does not bound "
-        "its decoding.")
-    doc += list_table("The table gives every run of the sweep. A run that gave no value is written as failed, "
-                      "with the reason that signoff sim printed.",
-                      ["Amplitude (mV peak)", "Corner", "Bit errors", "Margin (sigma)", "Trip slopes (mV/us)",
-                       "Note"],
-                      [[millivolts(run.amplitude), run.corner, errors_text(run), margin_text(run), slopes_text(run),
-                        note_text(run)] for run in ordered], [14, 10, 10, 12, 16, 38])
-    return "\n".join(doc).rstrip() + "\n"
+        "A margin is the distance of a bit's level at the comparator from the trip point that it must "
+        "cross, divided by the .noise sigma of the receive state. The transient itself is noiseless, so a "
+        "run with zero errors and a small margin is not a reliable decode. A missing data edge counts as "
+        "a latency of one whole bit (10 us). The rated range of a corner is the longest span of "
+        "consecutive amplitudes of the sweep whose runs all meet the rating. A range that ends at the "
+        "first or last amplitude of the sweep may reach further.")
+
+    doc += title("2 Runs", "=")
+    doc += list_table("The table gives every run of the sweep. A run that signoff sim failed, or that decoded "
+                      "nothing, is written as failed with its reason.",
+                      ["Amplitude (mV peak)", "Corner", "Bit errors", "Decoded bits", "Least margin (sigma)",
+                       "One, zero, idle (sigma)", "Latency rise, fall (us)", "Stray edges", "Note"],
+                      [run_line(run) for run in ordered], [9, 12, 7, 14, 9, 13, 11, 7, 18])
+    decoded = [run for run in ordered if not run.failure]
+    if decoded:
+        doc += list_table("The levels at the comparator input (bb_out against its reference) at the bit "
+                          "centres, the margin of the first one, the noise and the supply current during "
+                          "reception are given below for every run that decoded.",
+                          ["Amplitude (mV peak)", "Corner", "Lowest one (mV)", "Highest zero (mV)",
+                           "First one (sigma)", "Noise (mV rms)", "Supply (uA)"],
+                          [level_line(run) for run in decoded], [12, 16, 14, 14, 14, 14, 16])
+
+    doc += title("3 Rated range", "=")
+    doc += paragraph(common_words(runs, corners, sweep_volts))
+    for group in [*corners, EARLY_LABEL]:
+        doc += paragraph(group_words(group, [run for run in runs if run.label == group], sweep_volts))
+    return document(doc)
 
 
 # ==============================================================================
 # Command line
 # ==============================================================================
 def main(argv):
-    parser = record_parser("range_table.py", __doc__, "folder of the runs CORNER.AMPLITUDE and their logs")
+    parser = record_parser("range_table.py", __doc__,
+                           "folder of the runs CORNER.AMPLITUDE and shift.tt.AMPLITUDE and their logs")
+    parser.add_argument("--early-config", required=True, help="configuration that holds the adaptshift bench")
     parser.add_argument("--amplitudes", required=True, help="carrier peaks in volts, separated by spaces")
     parser.add_argument("--corners", required=True, help="corner names, separated by spaces")
     args = parser.parse_args(argv)
 
-    try:
-        config = load_config(args.config, args.root)
+    def build():
+        configs = ((load_config(args.config, args.root), args.config),
+                   (load_config(args.early_config, args.root), args.early_config))
         sweep = amplitudes(args.amplitudes)
         corners = args.corners.split()
-        runs = collect(config, args.runs, sweep, corners)
-        text = render(args.config, runs, sweep, corners, args.command, run_label(args.root))
-    except ResultError as error:
-        print(f"range_table: {error}", file=sys.stderr)
-        return 1
+        runs = collect(configs, args.runs, sweep, corners)
+        text = render((args.config, args.early_config), runs, sweep, corners, args.command, run_label(args.root))
+        span = common_span(runs, corners, [volts for _, volts in sweep])
+        missed = [run for run in runs if run.misses()]
+        return text, [f"{len(runs)} runs, {len(missed)} missing a bar; rated "
+                      f"{'nowhere' if span is None else span_text(span)}",
+                      *(f"{run.label} at {millivolts(run.amplitude)} mV: {'; '.join(run.misses())}"
+                        for run in missed)]
 
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    rated = rated_range(corner_ratings(runs, corners))
-    failed = [run for run in runs if run.errors is None or run.margin is None]
-    print(f"range_table: {len(runs)} runs, {len(failed)} without a value; rated to "
-          f"{'none' if rated is None else millivolts(rated) + ' mV'}; wrote {args.out}")
-    for run in failed:
-        print(f"  {run.corner} at {millivolts(run.amplitude)} mV: {note_text(run)}")
-    return 0
+    return publish("range_table", args.out, build)
 
 
 if __name__ == "__main__":

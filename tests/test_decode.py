@@ -18,12 +18,19 @@ UPPER_MV = 3.0
 LOWER_MV = -2.0
 
 
-def levels_to_pwl(levels, before, edge=20e-9):
-    """Piecewise levels, one a bit from TP, held at `before` until then."""
+def levels_to_pwl(levels, before, edge=20e-9, rise_delay=0.0, fall_delay=0.0):
+    """Piecewise levels, one a bit from TP, held at `before` until then.
+
+    A rising step comes rise_delay after its bit boundary, a falling one
+    fall_delay after it.
+    """
     points = [(0.0, before), (TP, before)]
+    previous = before
     for k, level in enumerate(levels):
         start = TP + k * 10e-6
-        points += [(start + edge, level), (start + 10e-6, level)]
+        delay = rise_delay if level > previous else fall_delay if level < previous else 0.0
+        points += [(start + delay, previous), (start + delay + edge, level), (start + 10e-6, level)]
+        previous = level
     points.append((TP + 130e-6, levels[-1]))
     return points
 
@@ -36,10 +43,15 @@ def ramp_crossings(low_mv, high_mv):
 
 
 def run_deck(tmp_path, data_bits, margins_mv, done_rises=True, cal_step_mv=0.2,
-             idd_ua=4.0, hyst=1):
+             idd_ua=4.0, hyst=1, rise_delay=0.0, fall_delay=0.0, glitch=None):
     low_mv, high_mv = -10.0, 20.0
     t_up, t_down = ramp_crossings(low_mv, high_mv)
-    data = levels_to_pwl([VDD * bit for bit in data_bits], 0.0)
+    data = levels_to_pwl([VDD * bit for bit in data_bits], 0.0, rise_delay=rise_delay,
+                         fall_delay=fall_delay)
+    if glitch is not None:
+        data = [point for point in data if not glitch - 1e-6 < point[0] < glitch + 1e-6]
+        data += [(glitch, 0.0), (glitch + 20e-9, VDD), (glitch + 200e-9, VDD), (glitch + 220e-9, 0.0)]
+        data.sort()
     data += [(TP + 131e-6, 0.0), (t_up, 0.0), (t_up + 20e-9, VDD), (t_down, VDD),
              (t_down + 20e-9, 0.0)]
     bb_levels = [VTHR + margin * 1e-3 for margin in margins_mv]
@@ -62,8 +74,8 @@ Rn mirror_gate tie 1meg
 .subckt fake_rx bb_src thr_src
 Rb bb_src bb_out 1
 Cb bb_out 0 1f
-Rt thr_src vthr 1
-Ct vthr 0 1f
+Rt thr_src vcmp 1
+Ct vcmp 0 1f
 Vr vref 0 {VTHR - 22e-3}
 Rg vgb 0 1meg
 Rd ib_det 0 1meg
@@ -83,6 +95,8 @@ Vp_start p_start 0 {T_START}
 Vp_thr p_thr 0 3
 Vp_rise p_rise 0 1
 Vp_hyst p_hyst 0 {hyst}
+Vp_shift p_shift 0 0
+Vp_ramp p_ramp 0 0
 .tran 100n {TP + 375e-6}
 .include {ROOT / 'benches' / 'decode.inc'}
 .end
@@ -90,7 +104,8 @@ Vp_hyst p_hyst 0 {hyst}
     return figures_of(deck, tmp_path / "decode_known.sp",
                       ("bit_errors", "idd_ua", "cal_step_mv", "lowest_one_mv", "highest_zero_mv",
                        "droop_mv", "release_step_mv", "upper_trip_mv", "lower_trip_mv",
-                       "thr_code"))
+                       "thr_code", "idle_zero_mv", "first_one_mv", "latency_rise_us",
+                       "latency_fall_us", "latency_us", "stray_edges"))
 
 
 MARGINS = [-22, -20, 40, -10, 50, 45, -15, -18, 35, 42, -21, -22]
@@ -145,3 +160,37 @@ def test_supply_current_scales(tmp_path):
 def test_search_that_never_ends_gives_no_figure(tmp_path):
     figures, output = run_deck(tmp_path, SENT, MARGINS, done_rises=False)
     assert "bit_errors" not in figures
+
+
+def test_idle_zeros_and_first_one(tmp_path):
+    figures, _ = run_deck(tmp_path, SENT, MARGINS)
+    assert figures["idle_zero_mv"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["first_one_mv"] == pytest.approx(40.0, abs=0.05)
+    margins = [-25, -12] + MARGINS[2:]
+    (tmp_path / "other").mkdir()
+    figures, _ = run_deck(tmp_path / "other", SENT, margins)
+    assert figures["idle_zero_mv"] == pytest.approx(-12.0, abs=0.05)
+
+
+def test_latency_of_known_data_edges(tmp_path):
+    figures, _ = run_deck(tmp_path, SENT, MARGINS, rise_delay=2e-6, fall_delay=3e-6)
+    assert figures["latency_rise_us"] == pytest.approx(2.0, abs=0.05)
+    assert figures["latency_fall_us"] == pytest.approx(3.0, abs=0.05)
+    assert figures["latency_us"] == pytest.approx(3.0, abs=0.05)
+    assert figures["stray_edges"] == 0
+    (tmp_path / "other").mkdir()
+    figures, _ = run_deck(tmp_path / "other", SENT, MARGINS, rise_delay=3.2e-6, fall_delay=1e-6)
+    assert figures["latency_us"] == pytest.approx(3.2, abs=0.05)
+
+
+def test_a_missed_data_edge_counts_a_whole_bit(tmp_path):
+    received = list(SENT)
+    received[2] = 0
+    figures, _ = run_deck(tmp_path, received, MARGINS)
+    assert figures["latency_rise_us"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_a_glitch_is_a_stray_edge(tmp_path):
+    figures, _ = run_deck(tmp_path, SENT, MARGINS, glitch=TP + 115e-6)
+    assert figures["stray_edges"] >= 1
+    assert figures["bit_errors"] == 0

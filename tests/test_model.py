@@ -352,7 +352,14 @@ def osdi(tmp_path_factory):
     return target
 
 
+LEVEL_PINS = ("adapt", "track_a", "track_b", "share_a_one", "share_a_zero", "share_b_one", "share_b_zero",
+              "copy_one", "clear_levels")
+
+
 def model_deck(osdi, sources, analysis, measures, card=CARD):
+    # level pins that the case leaves out stay low, the pin-set mode
+    given = {line.split()[1] for line in sources.splitlines() if len(line.split()) > 1}
+    sources += "".join(f"\nVl_{pin} {pin} 0 0" for pin in LEVEL_PINS if pin not in given)
     return f"""* known-answer case of wurx.va
 .control
 pre_osdi {osdi}
@@ -363,7 +370,8 @@ Vdd  vdd  0 {VDD}
 Vhi  high 0 {VDD}
 Vlo  low  0 0
 {sources}
-Nrx  vdd 0 env data bb_out trim4 trim3 trim2 trim1 trim0 cal settle_cf hyst_en thr1 thr0 noise receiver
+Nrx  vdd 0 env data bb_out trim4 trim3 trim2 trim1 trim0 cal settle_cf hyst_en thr1 thr0 noise
++    {" ".join(LEVEL_PINS)} receiver
 Cd   data 0 5f
 .control
 {analysis}
@@ -456,3 +464,104 @@ def test_cal_passes_only_its_leak(osdi, tmp_path):
                       "let step_uv = 1e6 * (late - base)\necho \"step_uv = $&step_uv\"")
     found, log = figures_of(deck, tmp_path / "leak.sp", {"step_uv"})
     assert found["step_uv"] == pytest.approx(1e6 * CARD["cal_leak"] * STEP_30MV, rel=0.01), log
+
+
+# ------------------------------------------------------------------ adaptive mode
+LEVEL_CARD = dict(CARD, divider_k=0.48, ratio_one=8.0, ratio_zero=24.0, vfloor=0.019, vfloor2=0.038)
+ADAPT_PINS = ("Venv env 0 0\nVt4 trim4 0 1.8\nVt3 trim3 0 0\nVt2 trim2 0 0\nVt1 trim1 0 0\nVt0 trim0 0 0\n"
+              "Vs settle_cf 0 0\nVh hyst_en 0 0\nVr1 thr1 0 0\nVr0 thr0 0 0\nVad adapt 0 1.8")
+
+
+def noise_trip(osdi, tmp_path, sources, centre, start, name):
+    """Rising trip of the noise pin on a 0.1 mV/us ramp about centre from start."""
+    low, high = centre - 0.02, centre + 0.02
+    ramp = f"{start:.9g} {low} {start + 10e-6:.9g} {low} {start + 410e-6:.9g} {high}"
+    deck = model_deck(osdi, sources.replace("RAMP", ramp), f"tran 50n {start + 410e-6:.9g}",
+                      f"meas tran t_up when v(data)=0.9 rise=1 from={start + 10e-6:.9g}\n"
+                      "meas tran up find v(noise) at=t_up\nlet up_mv = 1000 * up\necho \"up_mv = $&up_mv\"",
+                      LEVEL_CARD)
+    found, log = figures_of(deck, tmp_path / f"{name}.sp", {"up_mv"})
+    return found["up_mv"], log
+
+
+def test_cleared_levels_trip_at_the_floor(osdi, tmp_path):
+    sources = ADAPT_PINS + "\nVc cal 0 0\nVcl clear_levels 0 1.8\nVn noise 0 pwl(0 0 RAMP)"
+    centre = LEVEL_CARD["vfloor"] + LEVEL_CARD["offset"] - LEVEL_CARD["baseline"]
+    up_mv, log = noise_trip(osdi, tmp_path, sources, centre, 1e-6, "floor")
+    assert up_mv == pytest.approx(1e3 * centre, abs=0.15), log
+
+
+def test_cal_compares_bb_out_with_itself(osdi, tmp_path):
+    # with adapt and cal high the noise reaches both inputs, so only the trim moves the trip
+    code_high = "Vc cal 0 1.8\nVcl clear_levels 0 1.8\nVn noise 0 pwl(0 -0.1 100u 0.1)"
+    sources = ADAPT_PINS + "\n" + code_high
+    deck = model_deck(osdi, sources, "tran 50n 100u",
+                      "meas tran m_level avg v(data) from=5u to=100u\necho \"level = $&m_level\"", LEVEL_CARD)
+    found, log = figures_of(deck, tmp_path / "cal.sp", {"level"})
+    # offset 4 mV and cal shift -1.1 mV hold the trip above bb_out at code 16: data stays low
+    assert found["level"] < 0.01, log
+
+
+@pytest.mark.parametrize("route", ["copy", "share"])
+def test_first_level_sets_the_reference(osdi, tmp_path, route):
+    level = 0.2
+    if route == "copy":
+        switches = "Vcp copy_one 0 pwl(0 0 15u 0 15.02u 1.8 20u 1.8 20.02u 0)"
+        v1 = LEVEL_CARD["baseline"] + level
+    else:
+        switches = ("Vta track_a 0 pwl(0 0 15u 0 15.02u 1.8 20u 1.8 20.02u 0)\n"
+                    "Vso share_a_one 0 pwl(0 0 25u 0 25.02u 1.8 30u 1.8 30.02u 0)")
+        ratio = LEVEL_CARD["ratio_one"]
+        v1 = (LEVEL_CARD["baseline"] + level + ratio * LEVEL_CARD["vfloor2"]) / (1.0 + ratio)
+    sources = "\n".join([ADAPT_PINS, "Vc cal 0 0", "Vcl clear_levels 0 pwl(0 1.8 10u 1.8 10.02u 0)", switches,
+                          f"Vn noise 0 pwl(0 0 12u 0 12.02u {level} 22u {level} 22.02u 0 RAMP)"])
+    k = LEVEL_CARD["divider_k"]
+    reference = LEVEL_CARD["vfloor"] + k * (v1 - LEVEL_CARD["vfloor2"])
+    centre = reference + LEVEL_CARD["offset"] - LEVEL_CARD["baseline"]
+    up_mv, log = noise_trip(osdi, tmp_path, sources, centre, 40e-6, route)
+    assert up_mv == pytest.approx(1e3 * centre, abs=0.15), log
+
+
+# ------------------------------------------------------------------ levels run
+def level_run(ratio_one=8.0, ratio_zero=24.0, k=0.48):
+    vref, sample = 0.76, 1.06
+    one_before, zero_before = 0.798, 0.76
+    found = {"vref_v": vref, "vfloor_v": 0.779, "vfloor2_v": 0.798, "one_sample_v": sample,
+             "one_before_v": one_before, "one_after_v": (sample + ratio_one * one_before) / (1 + ratio_one),
+             "copy_v1_before_v": 0.827, "copy_v1_after_v": 1.06, "copy_r_before_v": 0.793,
+             "copy_r_after_v": 0.793 + k * (1.06 - 0.827), "zero_sample_v": sample,
+             "zero_before_v": zero_before, "zero_after_v": (sample + ratio_zero * zero_before) / (1 + ratio_zero)}
+    return found
+
+
+def test_level_parameters_of_known_voltages():
+    found = model.level_parameters(level_run())
+    assert found["ratio_one"] == pytest.approx(8.0)
+    assert found["ratio_zero"] == pytest.approx(24.0)
+    assert found["divider_k"] == pytest.approx(0.48)
+    assert found["vfloor"] == pytest.approx(0.019)
+    assert found["vfloor2"] == pytest.approx(0.038)
+
+
+@pytest.mark.parametrize("change", [
+    {"one_after_v": 0.799},
+    {"zero_after_v": 0.70},
+    {"copy_v1_after_v": 0.828},
+    {"copy_r_after_v": 0.70},
+    {"vfloor_v": None},
+])
+def test_garbled_levels_run_fails(change):
+    found = level_run()
+    for name, value in change.items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+    with pytest.raises(model.ModelError):
+        model.level_parameters(found)
+
+
+def test_card_carries_the_level_parameters():
+    card = model.model_card({name: 1.0 for name in model.UNITS})
+    for name in ("divider_k", "ratio_one", "ratio_zero", "vfloor", "vfloor2"):
+        assert f"+ {name:<10s} = 1" in card

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
 ALLOWED = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
            "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po"}
-OWN = {"bias", "detector", "baseband", "core", "ota", "comparator", "trim_dac", "rx_analog"}
+OWN = {"bias", "detector", "baseband", "levels", "core", "ota", "comparator", "trim_dac", "rx_analog"}
 
 
 def cards(path):

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_records as records  # noqa: E402
 import plot_datasheet  # noqa: E402
-from run_records import ResultError  # noqa: E402
+from results_table import ResultError  # noqa: E402
 
 SIGMA = 2.624e-3
 FRAME = [0, 0, 1, 0, 1, 1, 0, 0, 1, 1, 0, 0]
@@ -503,9 +503,16 @@ def transistor_log(folder, errors=5, off=-115.7):
     return folder
 
 
+def verdict_log(folder, line="carrierseq tt: bit_errors=5, idd_ua=5.49, trim_code=14"):
+    """signoff sim's own log of the transistor run, beside its folder."""
+    log = folder.parent / f"{folder.name}.log"
+    log.write_text(f"signoff sim design/records.toml carrierseq --corner tt\n{line}\nNot a sign-off.\n")
+    return log
+
+
 def test_search_table_of_known_runs(tmp_path):
     corner, quiet, steady = search_runs(tmp_path)
-    transistors = records.read_transistors(transistor_log(tmp_path / "carrierseq"))
+    transistors = records.read_transistors(transistor_log(tmp_path / "carrierseq"), verdict_log(tmp_path / "carrierseq"))
     assert not transistors.failure
     text = " ".join(records.render_search([quiet, steady], {"tt": corner}, transistors, "make search-record",
                                           ("abc1234", "2027-01-01"), 600.0, 3, tmp_path).split())
@@ -516,7 +523,7 @@ def test_search_table_of_known_runs(tmp_path):
     assert "cal falls 20 clocks before Cf is released" in text
     assert "Releasing Cf while cal is still high" in text
     assert "tt lost every frame up to the end of the record" in text
-    other = records.read_transistors(transistor_log(tmp_path / "fewer", errors=3))
+    other = records.read_transistors(transistor_log(tmp_path / "fewer", errors=3), verdict_log(tmp_path / "fewer"))
     text = " ".join(records.render_search([quiet, steady], {"tt": corner}, other, "make search-record",
                                           ("abc1234", "2027-01-01"), 600.0, 3, tmp_path).split())
     assert "different numbers of bit errors (3 and 5)" in text
@@ -526,7 +533,8 @@ def test_search_without_deafness_proposes_nothing(tmp_path):
     corner, quiet, steady = search_runs(tmp_path)
     finished(steady, list(steady.sent), [0.113 * bit for bit in steady.sent])
     steady.result.update(bb_released=-0.0014, bb_start=-0.0011)
-    transistors = records.read_transistors(transistor_log(tmp_path / "carrierseq", errors=0, off=-1.2))
+    transistors = records.read_transistors(transistor_log(tmp_path / "carrierseq", errors=0, off=-1.2),
+                                           verdict_log(tmp_path / "carrierseq"))
     text = " ".join(records.render_search([quiet, steady], {"tt": corner}, transistors, "make search-record",
                                           ("abc1234", "2027-01-01"), 600.0, 3, tmp_path).split())
     assert "0 of them lost" in text
@@ -534,13 +542,14 @@ def test_search_without_deafness_proposes_nothing(tmp_path):
 
 
 def test_transistor_run_without_figures_fails(tmp_path):
-    assert records.read_transistors(tmp_path).failure
+    assert records.read_transistors(tmp_path, tmp_path / "none.log").failure
     folder = transistor_log(tmp_path / "carrierseq")
+    log_file = verdict_log(folder)
     log = folder / "spec" / "carrierseq" / "tt" / "run.log"
     log.write_text(log.read_text().replace("bb_carrier_off_mv = -115.7\n", ""))
-    assert "bb_carrier_off_mv" in records.read_transistors(folder).failure
+    assert "bb_carrier_off_mv" in records.read_transistors(folder, log_file).failure
     corner, quiet, steady = search_runs(tmp_path / "other")
-    text = records.render_search([quiet, steady], {"tt": corner}, records.read_transistors(folder),
+    text = records.render_search([quiet, steady], {"tt": corner}, records.read_transistors(folder, log_file),
                                  "make search-record", ("abc1234", "2027-01-01"), 600.0, 3, tmp_path)
     assert "No comparison can be made" in text
 
@@ -574,3 +583,104 @@ def test_durations_in_their_unit():
     assert records.duration(5.02) == "5.02 s"
     assert records.duration(0.0638) == "63.8 ms"
     assert records.duration(math.inf) == "never"
+
+
+def test_a_voided_transistor_run_is_no_result(tmp_path):
+    folder = transistor_log(tmp_path / "carrierseq")
+    assert not records.read_transistors(folder, verdict_log(folder)).failure
+    voided = verdict_log(folder, "carrierseq tt: ngspice: Error: time reversal (0.0035->0.0034) in Icarus Shim VPI!")
+    assert "time reversal" in records.read_transistors(folder, voided).failure
+    silent = verdict_log(folder, "")
+    assert "printed no line" in records.read_transistors(folder, silent).failure
+    assert "cannot read" in records.read_transistors(folder, tmp_path / "missing.log").failure
+
+
+# ------------------------------------------------------------------ adaptive mode
+def test_cmp_windows_about_the_rising_clock_edges():
+    centre = records.pattern_start() + 0.5 * records.BIT
+    assert records.in_window(centre)
+    assert records.in_window(centre - 0.29e-6)
+    assert records.in_window(centre + 0.19e-6)
+    assert not records.in_window(centre - 0.31e-6)
+    assert not records.in_window(centre + 0.21e-6)
+    assert not records.in_window(centre + 0.5 * records.BIT + 10e-9)
+
+
+def test_shim_reversals_are_counted_not_failed():
+    line = "Error: time reversal (0.003710011169->0.003710010216) in Icarus Shim VPI!"
+    assert records.REVERSAL.search(line)
+    assert not records.REVERSAL.search("Error: no such vector data")
+    log = ("Instance: asar   Message: XSPICE time is behind vtime:\nXSPICE 0.003710010216186484\n"
+           "Cosim  0.003710011169115404\n")
+    assert records.stepped_back(log) == [pytest.approx(0.003710010216186484)]
+
+
+def test_ber_cases_cover_the_adaptive_range():
+    trials = records.ber_trials(10220, 1)
+    adaptive = [trial for trial in trials if trial.adapt]
+    assert {(trial.corner, trial.amplitude) for trial in adaptive} == {
+        (corner, amplitude) for corner in ("tt", "ss_cold", "ff_hot") for amplitude in (0.02, 0.03, 0.5)}
+    assert all(trial.code == 0 and trial.hyst == 0 for trial in adaptive)
+    assert [trial.name for trial in trials[:4]] == ["tt_300_code3", "ss_cold_300_code3", "ff_hot_300_code3",
+                                                   "tt_150_code1"]
+    assert "tt_5000_adaptive" in [trial.name for trial in adaptive]
+    assert len({trial.seed for trial in trials}) == len(trials)
+
+
+def test_sweep_adds_the_adaptive_amplitudes():
+    trials = records.sweep_trials([0.015, 0.02], ["tt"], 10220, 101, [0.02, 0.5])
+    assert [(trial.name, trial.setting) for trial in trials] == [
+        ("tt_150_code1", "code 1"), ("tt_200_code1", "code 1"), ("tt_200_code3", "code 3"),
+        ("tt_200_adaptive", "adaptive"), ("tt_5000_adaptive", "adaptive")]
+    assert [trial.seed for trial in trials] == [101, 102, 103, 104, 105]
+    assert records.amplitudes("0.02 0.5") == [0.02, 0.5]
+
+
+def adaptive_trial(amplitude, errors, behind=(12, 0)):
+    trial = records.Trial(f"tt_{amplitude}_adaptive", "tt", amplitude, 0, 0, records.prbs9(100),
+                          records.pattern_start(), 100, seed=7, adapt=1)
+    decoded = list(trial.sent)
+    for index in range(errors):
+        decoded[index] = 1 - decoded[index]
+    finished(trial, decoded, [0.0] * 100)
+    trial.result.update(behind=behind[0], behind_in_window=behind[1], behind_from_boundary=0.02e-6)
+    return trial
+
+
+def test_sweep_words_of_the_adaptive_mode():
+    runs = [adaptive_trial(0.015, 3), adaptive_trial(0.02, 0), adaptive_trial(0.5, 0)]
+    assert records.clean_words(runs) == "Adaptive read every bit at 20, 500 mV."
+    assert records.clean_words(runs[1:]) == "Adaptive read every bit at every amplitude (20, 500 mV)."
+
+
+def test_ber_table_of_adaptive_runs(tmp_path):
+    card = dict(CARD, divider_k=0.4812, ratio_one=8.05, ratio_zero=24.1, vfloor=0.0191, vfloor2=0.0383)
+    corner = records.read_corner(corner_runs(tmp_path, {0: 2.61, 1: 2.627, 3: 2.624}, card), "tt")
+    trial = adaptive_trial(0.5, 0, (4301, 2))
+    row = records.ber_row(trial, corner)
+    assert row[2] == "adaptive" and row[3] == "off"
+    assert row[7] == "2.61 / 2.63"
+    assert row[11] == "4301 (2)"
+    text = " ".join(records.render_ber([trial], {"tt": corner}, "make ber", ("abc1234", "2027-01-01"), 90.0,
+                                       3).split())
+    assert "0.4812" in text and "8.05" in text and "24.1" in text and "19.1" in text and "38.3" in text
+    assert "ahead of the level samplers and the comparator" in text
+    assert "code 0: 2.61" in text
+
+
+def test_card_words_name_the_noise_codes(tmp_path):
+    corner = records.read_corner(corner_runs(tmp_path, {0: 2.61, 1: 2.627, 3: 2.624}), "tt")
+    text = " ".join(" ".join(records.corner_words({"tt": corner}, [0, 1, 3])).split())
+    assert "rxsigma --at code=0,1,3``" in text
+    assert "code 0: 2.61, code 1: 2.627, code 3: 2.624" in text
+
+
+def test_window_words_count_the_step_backs():
+    quiet = [adaptive_trial(0.02, 0, (4300, 0)), adaptive_trial(0.5, 0, (4200, 0))]
+    text = " ".join(" ".join(records.window_words(quiet)).split())
+    assert "8500 times after done, each within 0.02 us of a bit boundary" in text
+    assert "None fell within a cmp window" in text
+    text = " ".join(" ".join(records.window_words(quiet + [adaptive_trial(0.03, 0, (10, 2))])).split())
+    assert "2 of them fell within a cmp window" in text
+    assert records.window_words([frame_trial()]) == []
+    assert records.boundary_distance(records.pattern_start() + 3 * records.BIT + 0.01e-6) == pytest.approx(0.01e-6)

@@ -22,6 +22,15 @@ def test_margins_of_a_known_eye():
     assert found["margin_sigma"] == pytest.approx(3.0)
 
 
+def test_idle_zeros_and_first_one_of_a_known_eye():
+    trips = dict(TRIPS, idle_zero_mv=-9.0, first_one_mv=12.0)
+    found = rxnoise.margins(trips, 3.0)
+    assert found["margin_idle_sigma"] == pytest.approx(2.0)
+    assert found["margin_first_sigma"] == pytest.approx(3.0)
+    assert found["margin_sigma"] == pytest.approx(3.0)
+    assert "margin_idle_sigma" not in rxnoise.margins(TRIPS, 3.0)
+
+
 def test_least_margin_in_the_other_order():
     trips = dict(TRIPS, lowest_one_mv=9.0, highest_zero_mv=-30.0)
     found = rxnoise.margins(trips, 3.0)

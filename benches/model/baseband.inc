@@ -23,7 +23,7 @@ Rtrim0  low     trim0   100
 
 * ------------------------------------------------------------------ blocks
 Xbias   vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac
-+       bsw bsw_b cfsw cfsw_b bias
++       bsw bsw_b cfsw cfsw_b vfloor vfloor2 bias
 Xbb     vdd 0 det_out inm bb_out cfsw cfsw_b baseband
 Xcore   vdd 0 vref inm bb_out vthr trim4 trim3 trim2 trim1 trim0 cal hyst_en settle data
 +       ib_ota ib_cmp ib_dac core

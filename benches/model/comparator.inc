@@ -13,7 +13,7 @@ Iref    ibias 0   100n
 Vlow    low   0   0
 
 Xbias   vdd 0 ibias thr1 thr0 cal settle settle vref vthr vgb ib_det ib_ota ib_cmp ib_dac
-+       bsw bsw_b cfsw cfsw_b bias
++       bsw bsw_b cfsw cfsw_b vfloor vfloor2 bias
 
 * receiving diodes of the detector and the OTA, which stay out of this run
 Xdetd   ib_det ib_det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -13,7 +13,8 @@ Ibias ibias 0 100n
 Vlow  low   0 0
 Vcode code_level 0 {thr_code}
 Rcode code_level 0 1meg
-Xrx   vdd 0 low ibias low low low low low low low low low low low low data rx_analog
+Xrx   vdd 0 low ibias low low low low low low low low low low low low data
++     low low low low low low low low low rx_analog
 Cdata data 0 5f
 
 .control
