@@ -2,7 +2,7 @@
 * bias.spice : reference mirrors, vref foot, vthr ladder, vgb
 * ==============================================================================
 .subckt bias vdd vss ibias thr1 thr0 cal settle_bias settle_cf vref vthr vgb ib_det ib_ota ib_cmp ib_dac
-+ bsw bsw_b cfsw cfsw_b vfloor vfloor2
++ bsw bsw_b cfsw cfsw_b tap2 tap3
 
 * ------------------------------------------------------------------------------
 * PMOS reference and mirror outputs
@@ -26,23 +26,17 @@ Xpdac1  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.5
 Xpdac2  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* vthr ladder, taps at 13.5, 22 and 44 mV, floors at 19 and 38 mV
+* vthr ladder, taps at 13.5, 22 and 44 mV
 * ------------------------------------------------------------------------------
 * l=109.6 gives 110 kOhm at tt, head resistance included. Tap 1 sits at
 * 13.5 mV, the middle of the eye of the 15 mV range, and tap 2 stays at
-* 22 mV.
-* The floor taps come from splitting Xr2 and Xr3b. The level samplers need
-* vfloor2 - vref at exactly 1/k of vfloor - vref, k being their divider
-* weight, and the ratio of two ladder sections holds over every corner.
-* Each split adds a head and an end of about 0.9 kOhm, so the two pieces
-* together are 1 um shorter than the resistor they replace, which keeps the
-* older taps where they were.
-Xr1     tap1    vref    vss sky130_fd_pr__res_high_po w=0.35 l=134.5
-Xr2a    vfloor  tap1    vss sky130_fd_pr__res_high_po w=0.35 l=54.45
-Xr2b    tap2    vfloor  vss sky130_fd_pr__res_high_po w=0.35 l=29.25
-Xr3a    tap3m   tap2    vss sky130_fd_pr__res_high_po w=0.35 l=109.6
-Xr3b    vfloor2 tap3m   vss sky130_fd_pr__res_high_po w=0.35 l=49.27
-Xr3c    tap3    vfloor2 vss sky130_fd_pr__res_high_po w=0.35 l=59.33
+* 22 mV. Taps 2 and 3 are also the floor of the adaptive mode and twice it
+* (ports tap2 and tap3), since the idle zeros need 6 sigma of 2.8 mV at
+* ff_hot, where the taps fall to 20 and 40 mV, with the OTA's offset on top.
+Xr1     tap1  vref  vss sky130_fd_pr__res_high_po w=0.35 l=134.5
+Xr2     tap2  tap1  vss sky130_fd_pr__res_high_po w=0.35 l=84.7
+Xr3a    tap3m tap2  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
+Xr3b    tap3  tap3m vss sky130_fd_pr__res_high_po w=0.35 l=109.6
 
 * ------------------------------------------------------------------------------
 * vref foot
@@ -214,8 +208,6 @@ Xcthr   vthr vref sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Cw_tap1  tap1  vss 2f
 Cw_tap2  tap2  vss 2f
 Cw_tap3  tap3  vss 2f
-Cw_vfl   vfloor  vss 2f
-Cw_vfl2  vfloor2 vss 2f
 Cw_gate  ibias vss 5f
 Cw_vgb   vgb_raw vss 2f
 .ends bias

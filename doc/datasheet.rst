@@ -988,8 +988,328 @@ ss_passlow, where the baseband loop keeps 109.8 deg). The OTA was resized
 after that run, and its second pole now sits at 2.38 GBW at ss_passlow on
 the schematic (doc/failures.rst 6.3).
 
-12 Limits not met
-=================
+12 Model
+========
+
+model/wurx.va models the receiver at the level of the envelope, for records
+too long for the transistors. It is written for OpenVAF, continuous in time
+and without events. Its input env is the peak amplitude of the carrier at
+the source, ahead of the 1 kOhm, not the carrier itself. The detector step
+follows the law of the follower, hold (UT / kappa) ln I0(kappa coupling env
+/ UT), with UT = kT/q at the simulator's temperature, and reaches det_out
+through one pole (tau_det). The baseband is the closed-loop gain with the
+high-pass corner of the pseudo-resistor and two low-pass poles of the loop.
+The comparator compares bb_out plus the noise pin with vref + vthr tap +
+offset + (code - 16) lsb, on a regenerative node whose tanh target carries
+the hysteresis, with a pole that gives the delay. cal removes the
+hysteresis and the threshold tap as in the receiver, moves the rounding
+cell of the DAC (cal_shift), and scales the detector step by cal_leak, the
+part of the carrier that the cal short on rf_in lets through.
+
+While settle_cf is high, Cf is shorted: bb_out stays at vref + baseline
+whatever det_out does, and the reference of the high-pass (Cin) follows
+det_out. When settle_cf falls, the det_out of that moment is held as the
+reference and relaxes with f_hp from then on. A carrier present at the
+release is therefore stored, as in the receiver, unless cal still shorts
+the input then, as trim_sar now ensures (doc/failures.rst 4.3). settle_bias is no pin of the model, because
+reset and the sequence hold cal high from before settle_bias falls until
+after the search, so no carrier reaches the detector while the bias
+switches move.
+
+With adapt high the model carries the adaptive mode of the levels leaf.
+The noise pin is added to bb_out ahead of the two sample capacitors and of
+the comparator, so noise reaches the levels as in silicon. The sample
+capacitors, V1, V0 and the divider tap R are nodes of the model, and every
+switch is a conductance between two of them that its pin turns on, so a
+share is a charge share and the copy writes V1 whole. C1 and C0 are
+ratio_one and ratio_zero times C_sample, and R follows V0 + divider_k
+(V1 - V0) through a capacitive divider too small to load the levels,
+because the ratios are taken with the leaf's own divider load included.
+clear_levels ties V1 to vref + vfloor2, V0 to vref and R to vref + vfloor.
+The comparator's reference is vref plus the threshold tap in the pin-set
+mode, R in the adaptive mode, and bb_out itself while cal is high, so the
+search nulls the comparator's own offset there. The count of zeros before a
+re-zero is IDLE_BITS of trim_sar, which runs in Icarus, and is no
+parameter. The loop's drive is held within headroom (0.2 V, a design
+value) of either rail, so bb_out stops at a rail at the top of the range.
+
+The pins are listed below. Every voltage is taken against vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - logic levels in and out
+   * - env
+     - in
+     - carrier peak amplitude at the source, V
+   * - data
+     - out
+     - sliced data, 0 or vdd
+   * - bb_out
+     - out
+     - comparator input (baseband output)
+   * - trim4 to trim0
+     - in
+     - trim code, 16 is the centre
+   * - cal
+     - in
+     - search state: carrier scaled by cal_leak, no hysteresis, threshold code 0
+   * - settle_cf
+     - in
+     - Cf shorted: follower, high-pass reference follows det_out
+   * - hyst_en
+     - in
+     - hysteresis enable
+   * - thr1, thr0
+     - in
+     - threshold code
+   * - noise
+     - in
+     - voltage added to bb_out ahead of the level samplers and the comparator
+   * - adapt
+     - in
+     - adaptive mode: the reference is R, or bb_out while cal is high
+   * - track_a, track_b
+     - in
+     - sample capacitor a or b tracks bb_out
+   * - share_a_one, share_b_one
+     - in
+     - sample capacitor a or b shares its charge with V1
+   * - share_a_zero, share_b_zero
+     - in
+     - sample capacitor a or b shares its charge with V0
+   * - copy_one
+     - in
+     - V1 tied to bb_out (the first one after a clear)
+   * - clear_levels
+     - in
+     - V1 to vref + vfloor2, V0 to vref, R to vref + vfloor
+
+
+Every parameter is set at each corner by the model bench (benches/model.py,
+bench model of signoff/wurx.toml), from block runs at that corner, and the
+bench writes the card wurx.model beside its log. The runs are: operating
+(the receiver's operating point and a replica of the follower at two
+currents 2:1 apart), law_15mv and law_60mv (the whole receiver with a 15 and
+a 60 mV burst, det_out loaded by the baseband), baseband (bias, baseband and
+core, AC from det_out), comparator (bias and core, slow ramps at bb_out at
+trim codes 0, 16 and 31, with hysteresis, without and in cal), delay
+(steps 10 mV beyond the trips), step_transistors and cal_leak (the whole
+receiver with a 30 mV burst, cal low and cal high), and levels (bias and the
+levels leaf in the adaptive mode with its controls driven directly: a
+clear, a sample shared into V1, the copy of a one and a sample shared into
+V0, with bb_out 0.3 V above vref). The table gives each parameter with the
+run that sets it and its values from the model bench at three corners, run
+by record-corners of ``make ber sweep`` on commit b571822 (`signoff sim
+signoff/wurx.toml model --corner tt,ss_cold,ff_hot -j 2`, core extracted,
+bias, detector, baseband and levels schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vref (V)
+     - baseband, operating point
+     - 0.7611
+     - 0.7966
+     - 0.7215
+   * - coupling
+     - law, gate amplitude over source amplitude
+     - 0.958
+     - 0.963
+     - 0.951
+   * - kappa
+     - operating, replica
+     - 0.448
+     - 0.441
+     - 0.470
+   * - hold
+     - law, det_out step over the law
+     - 0.946
+     - 0.953
+     - 0.923
+   * - tau_det (us)
+     - law, 63 % of the det_out step
+     - 0.374
+     - 0.395
+     - 0.349
+   * - gain (V/V)
+     - baseband, mid-band
+     - 34.42
+     - 35.55
+     - 32.32
+   * - f_hp (Hz)
+     - baseband, lower -3 dB
+     - 0.037
+     - 0.0046
+     - 3.52
+   * - f_lp1 (kHz)
+     - baseband, upper -3 dB and its phase
+     - 142.0
+     - 130.6
+     - 150.0
+   * - f_lp2 (MHz)
+     - baseband, upper -3 dB and its phase
+     - 1.90
+     - 1.99
+     - 1.80
+   * - baseline (mV)
+     - baseband, bb_out - vref
+     - -0.62
+     - -1.14
+     - 1.43
+   * - thr_tap1, 2, 3 (mV)
+     - comparator, operating point
+     - 13.49, 22.01, 44.03
+     - 14.60, 23.83, 47.65
+     - 12.24, 19.97, 39.94
+   * - offset (mV)
+     - comparator, code 16, hysteresis off
+     - 4.06
+     - 1.88
+     - 6.53
+   * - hyst (mV)
+     - comparator, width on less width off
+     - 5.12
+     - 4.62
+     - 5.82
+   * - delay (us)
+     - delay, mean of both edges
+     - 1.12
+     - 1.02
+     - 1.24
+   * - lsb (mV)
+     - comparator, codes 0 and 31
+     - 2.226
+     - 2.040
+     - 2.550
+   * - cal_shift (mV)
+     - comparator, cal less hysteresis off
+     - -1.13
+     - -1.01
+     - -1.30
+   * - cal_leak
+     - cal_leak over step_transistors, det_out steps at 30 mV
+     - 0.00140
+     - 0.00170
+     - 0.00157
+   * - divider_k
+     - levels, R step over V1 step at the copy
+     - 0.519
+     - 0.521
+     - 0.515
+   * - ratio_one
+     - levels, V1 step at a share
+     - 8.95
+     - 8.95
+     - 8.97
+   * - ratio_zero
+     - levels, V0 step at a share
+     - 24.64
+     - 24.65
+     - 24.67
+   * - vfloor (mV)
+     - levels, vfloor - vref while cleared
+     - 19.00
+     - 20.57
+     - 17.24
+   * - vfloor2 (mV)
+     - levels, vfloor2 - vref while cleared
+     - 38.02
+     - 41.15
+     - 34.49
+
+
+thr_tap0 is below 3 nV at every corner. The gain is 34.4 at tt against the
+ratio Cin / Cf of 40. With cal high the 30 mV carrier moves det_out by
+4.6 uV at tt (6.2 uV at ss_cold, 4.6 uV at ff_hot), and the law at the
+gate amplitude left by the cal short (1.06 mV at tt) gives 4.6 uV, so the
+step is resolved although it is small. Stored at the release it is 0.16 mV
+at bb_out at tt. The bench then gives the whole receiver and the model
+the same 30 mV carrier step and compares bb_out against its baseline, 9 us
+after the step and averaged over 14 carrier periods (row model_step, 10 % at
+tt). The results below are from the same three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Error
+   * - tt
+     - 116.39 mV
+     - 114.75 mV
+     - 1.41 %
+   * - ss_cold
+     - 131.62 mV
+     - 129.82 mV
+     - 1.36 %
+   * - ff_hot
+     - 96.31 mV
+     - 95.07 mV
+     - 1.28 %
+
+
+The bench takes about 4 minutes at tt on one core. Its own row
+baseband_gain holds the extracted gain between 30 and 50 at tt, and the
+planted fault tests/faults/feedback_cap_length.patch, which doubles Cf,
+brings it to 18.7 there.
+
+The averaging ratios are those of the capacitor units (8 and 24) plus the
+divider's load, so they hold within 0.3 % over the corners, while the floor
+taps follow the vthr ladder. The model's V0 does not move with a copy into
+V1, whereas the leaf's V0 rises by about 4 % of that step through the
+divider. divider_k is taken with that coupling included, so R moves as in
+the leaf. The numerical parameters c_sample (0.21 pF), t_switch (20 ns) and
+t_hold (10 s) set only the switch currents and give the operating point a
+solution while every switch is open.
+
+The records too long for the transistors run on this model with trim_sar
+in Icarus, from the Makefile's section model records: ``make ber`` (10,220
+bits of PRBS-9 in the pin-set mode at 30 mV at every corner and at 15 mV at
+tt, and in the adaptive mode at 20, 30 and 500 mV at every corner, with the
+receive-state .noise sigma injected at the noise pin), ``make sweep`` (5 to
+30 mV at threshold codes 1 and 3, and 15 to 500 mV in the adaptive mode),
+``make search-record`` (the carrier through the whole settle sequence and
+search, with one transistor run of the same case at tt) and `make
+model-step`` (the model's step at tt for the datasheet plot), or ``make
+records` for all four. Each writes its table,
+with the commit and the command that made it, into
+doc/results/model_ber.rst, model_sweep.rst and model_search.rst.
+
+In the adaptive mode the model read every one of the 10,220 bits at every
+amplitude from 15 to 500 mV peak at tt, ss_cold and ff_hot, with the
+receive-state noise at bb_out (2.63, 2.57 and 2.79 mV rms at code 0), in
+the records of ``make ber sweep`` on commit b571822. In the same records the
+pin-set mode lost 1 bit at 30 mV with code 3 at ff_hot in the BER run and 6
+in the sweep, where the baseline sinks by 37 mV over the record, while the
+adaptive mode at 30 mV lost none there. The logic reads cmp only from
+0.3 us before to 0.2 us after each rising clock edge, because every edge of
+data is an event for Icarus, which cannot step back when ngspice rejects a
+time step. ngspice does step back on the falling clock edges, where the
+level switches close, and d_cosim's shim reports each of those calls as a
+time reversal, but none of them fell within a window. An adaptive run of
+10,220 bits takes about 1.1 minutes on one core, a pin-set run about
+0.8 minutes.
+
+The search record shows that a carrier present when Cf is released is
+stored: the wake pattern that follows is then lost (5 bit errors of 5 ones
+at tt in the transistor run and in the model), and the model's high-pass
+takes seconds at tt to recover. A carrier through the search alone leaves
+the trim code unchanged.
+
+13 Limits not met
+==================
 
 The rows below are not met. Each is given with its best figure and run.
 

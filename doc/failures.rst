@@ -640,3 +640,53 @@ to 0.8e-4 gives the same figures, which is how far they can be trusted:
 
 With cut 1 alone the row ci_time stands in signoff/pending with the time of
 the last clean run.
+
+9 Adaptive threshold mode
+=========================
+
+9.1 Divider coupling of the levels
+----------------------------------
+The reference R is a capacitive divider between V1 and V0. With C0 of 8
+units, like C1, and Ca and Cb of about 0.4 pF, the first one's copy into V1
+moved V0 by about 12 % of its step through the divider, so that after a
+500 mV frame the reference sat 19.3 mV off V0 + (V1 - V0)/2, 9.0 mV at
+20 mV, and V0's return pulled V1 down 2.16 mV over eight zeros (levels at
+tt). C0 went to 24 units, which cuts the coupling to about 4 %: 6.8 and
+0.17 mV, and 0.44 mV over eight zeros. A first trim of Ca at 5 by 5 um gave a
+weight of 0.511 and 4.8 mV at 500 mV; 3.9 by 3.9 um was kept.
+
+9.2 The clear on the reference ladder
+-------------------------------------
+clear_levels ties V1, V0 and R to ladder taps. In the levels bench, tying V1
+to vfloor2 straight from a 450 mV level put about 0.74 pC into the ladder and
+left vref 2.8 mV off 30 us later. The levels bench dumps V1 through
+copy_one first and holds the clear for 55 us. Gates at L=0.5 in place of
+0.15 cut the leaf's leakage at ff_hot from 104 to 1.9 nA but left V1 10 to
+17 mV short after the copy at 500 mV, for a reason not found, and L=0.15 was
+kept (0.1 uA at ff_hot, 1.9 nA at tt).
+
+9.3 The re-zero after a strong burst
+------------------------------------
+The first re-zero held Cf shorted for 5 clocks. In the burst bench at tt
+(four ones at 500 mV, then the 20 mV pattern 0.56 ms later) the pattern
+decoded, but its idle zeros sat 13.0 mV below the reference, 4.92 sigma,
+against 19.5 mV without the burst. A run that wrote vref, bb_out and the
+levels showed the cause: at the start of the re-zero V0 stood 210 mV under
+vref after the burst, and its clear into vref (about 1 pC on 5 pF) pulled
+vref down 19 mV, which recovered with a time constant of about 25 us. At the
+Cf release 50 us later vref was still 2.15 mV low, and its return after the
+release came out as +7.9 mV on bb_out. REZERO_CLOCKS went to 20, which
+leaves about 6 uV of vref's kick at the release: the idle zeros of the same
+case then kept 6.3 sigma at the least (ff_hot) and 8.5 sigma at tt.
+
+9.4 Trip points read at 500 mV
+------------------------------
+The margins divide the distance of each bit from its trip point by the
+.noise sigma, and the trips are read where data crosses on a slow carrier
+ramp after the pattern. In the adaptive mode at 500 mV that ramp reached
+65 mV/us at the rising trip and -102 mV/us at the falling one, so the
+comparator's delay put the trips at +47 and -62 mV and their mean at
+-7.2 mV, and the idle zeros read 4.69 sigma at tt against 7.3 at 20 mV. In
+the adaptive benches the trip ramp now peaks at 30 mV at most and starts
+after the re-zero that follows the pattern, so that the levels start from
+the floor and the slope at the trips is that of the pin-set ramp.

@@ -56,8 +56,8 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
     parameter real divider_k = 0.5      from (0:1);    // 1, weight of V1 in the reference R
     parameter real ratio_one = 8.0      from (0:inf);  // 1, C1 / C_sample, divider load included
     parameter real ratio_zero = 24.0    from (0:inf);  // 1, C0 / C_sample, divider load included
-    parameter real vfloor    = 19.0e-3;                // V, R against vref while the levels are cleared
-    parameter real vfloor2   = 38.0e-3;                // V, V1 against vref while the levels are cleared
+    parameter real vfloor    = 22.0e-3;                // V, R against vref while the levels are cleared
+    parameter real vfloor2   = 44.0e-3;                // V, V1 against vref while the levels are cleared
     parameter real headroom  = 0.2      from [0:inf);  // V, OTA output swing short of either rail
     parameter real c_sample  = 0.21e-12 from (0:inf);  // F, sample capacitor (scales the switch currents)
     parameter real t_switch  = 20e-9    from (0:inf);  // s, switch on-resistance times C_sample (numerical)
