@@ -110,6 +110,9 @@ schematic: rtl
 test: pytest logic
 	$(MAKE) --no-print-directory -j 2 signoff schematic
 	@$(MAKE) --no-print-directory pending
+	@echo "core-minutes of the ngspice runs, each run's time on one core:"
+	@$(PYTHON) scripts/bench_time.py $(BUILD)/signoff/wurx/spec $(BUILD)/signoff/core/spec \
+	    $(BUILD)/signoff/ota/spec $(BUILD)/schematic/spec
 
 clean:
 	rm -rf $(BUILD)

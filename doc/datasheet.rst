@@ -6,12 +6,14 @@ buckwake: wake-up receiver front end on SKY130, datasheet
 =============
 
 buckwake is the analog front end of a wake-up receiver on the sky130A process.
-It takes a 13.56 MHz carrier, on-off keyed at 100 kb/s and 30 mV peak behind
-a 1 kOhm source, and delivers the sliced data to the host's logic, which
-matches an 8-bit wake pattern. The receiver runs from 1.62 V to 1.98 V between
-0 C and 70 C, draws 5.55 uA while receiving at tt (5.73 uA with its trim
-logic), and takes a 100 nA reference current and a 100 kHz sampling clock
-from the host.
+It takes a 13.56 MHz carrier, on-off keyed at 100 kb/s behind a 1 kOhm
+source, and delivers the sliced data to the host's logic, which matches an
+8-bit wake pattern. In the adaptive mode one pin setting serves carrier peaks
+from 20 to 500 mV at every corner (section 9.1); in the pin-set mode two
+threshold pins serve 30 mV at every corner and 15 mV at tt. The receiver runs
+from 1.62 V to 1.98 V between 0 C and 70 C, draws 5.96 uA while receiving at
+tt (6.28 uA with its trim logic), and takes a 100 nA reference current and a
+100 kHz sampling clock from the host.
 
 The carrier is AC-coupled onto the gate of a subthreshold PMOS source
 follower. A MIM hold capacitor keeps the follower's source still at the
@@ -20,8 +22,9 @@ on, by about the square of the carrier peak. A capacitive-feedback stage
 (Cin of 40 units of Cf) around a two-stage Miller OTA amplifies that step, with
 a pseudo-resistor across Cf setting its DC point at vref. A continuous-time
 hysteresis comparator slices the amplified envelope against a threshold
-vthr set by two pins, and a 5-bit current DAC inside the comparator cancels
-the random offset of the OTA and the comparator. A successive-approximation
+vthr set by two pins, or in the adaptive mode against a level between the
+averaged levels of the ones and of the zeros, and a 5-bit current DAC inside
+the comparator cancels the random offset of the OTA and the comparator. A successive-approximation
 search in the trim logic (trim_sar) sets that code with the input shorted,
 after a settle sequence that closes switches across the three nodes held by
 pseudo-resistors. Every bias current is mirrored from ibias.
@@ -177,15 +180,20 @@ The receiver is specified under the conditions below.
      - 100
      -
      - kb/s
-   * - Carrier peak at rf_in, every corner
+   * - Carrier peak at rf_in, adaptive mode, every corner
+     - {RATED_MIN}
+     -
+     - {RATED_MAX}
+     - mV
+   * - Carrier peak at rf_in, pin-set code 3, every corner
      - 30
      -
      - 30
      - mV
-   * - Carrier peak at rf_in, tt only
+   * - Carrier peak at rf_in, pin-set code 1, tt only
      - 15
      -
-     - 30
+     - 15
      - mV
 
 Every figure is given at three corners. tt is 1.8 V and 27 C. ss_cold is slow
@@ -198,334 +206,38 @@ transistors, 1.98 V, 70 C, resistors and capacitors low.
 Each figure names the run that made it. The runs are listed below.
 
 - run A: ``signoff run signoff/wurx.toml`` in ``.ci/run`` (``make test``) on
-  a clean clone of commit 6aa7db8 with an empty HOME, core extracted, bias,
-  detector and baseband schematic;
+  a clean clone of commit {COMMIT} with an empty HOME, core extracted, bias,
+  detector, baseband and levels schematic;
 - run B: ``make schematic`` (``signoff sim signoff/wurx.toml chain
   --schematic``) in the same ``make test``, every cell schematic;
 - run C: ``signoff run signoff/core.toml`` in the same ``make test`` (the
   core alone: DRC, LVS, extraction and its GBW row);
 - run D: ``signoff run signoff/ota.toml`` in the same ``make test``;
 - run E: ``make mismatch``, 100 samples at tt, with the circuits and the trim
-  benches of commit 6a80a4b (doc/results/mismatch.rst);
-- run F: ``make range`` on commit 0e9aab3 (doc/results/range.rst);
-- run G: ``make crossings`` on commit 0e9aab3 (doc/results/crossings.rst);
-- run H: ``make ber``, ``make sweep`` and ``make search-record
-  model-step``, each in a clean checkout of commit 6aa7db8, on the model
-  with the cards of its own transistor block runs, and one transistor run
-  (doc/results/model_ber.rst, model_sweep.rst and model_search.rst).
+  benches of commit 6a80a4b (doc/results/mismatch.rst), before the OTA and
+  the level samplers changed;
+- run F: ``make range`` in a clean clone of commit 93456ca
+  (doc/results/range.rst);
+- run G: ``make crossings`` on commit 0e9aab3 (doc/results/crossings.rst),
+  before the OTA changed, with the OTA's own crossings of commit 46ad8f6
+  (doc/failures.rst 6.3);
+- run H: ``make ber sweep search-record`` and ``make noise-record`` in a clean
+  clone of commit 93456ca, on the model with the cards of its own transistor
+  block runs, and its transistor runs (doc/results/model_ber.rst,
+  model_sweep.rst and model_search.rst).
 
-Runs E, F and G have the circuits of run A, but trim_sar then dropped cal
-20 clocks before it released Cf, where it now releases Cf first (section
-10). The records of run H and the model bench of run A come from the model;
-every other figure comes from the transistors. The results are listed
-below. Min and max are taken over tt, ss_cold and ff_hot where a run covers
-them, with the corner in parentheses.
+The records of run H and the model bench of run A come from the model; every
+other figure comes from the transistors. The table below is generated from
+the values of runs A to D. Min and max are taken over tt, ss_cold and ff_hot
+where a run covers them, or over the mismatch samples, with the corner or
+sample in parentheses.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 12 9 12 8 9 14 10
+.. include:: results/summary.rst
 
-   * - Parameter
-     - Min
-     - Typ (tt)
-     - Max
-     - Unit
-     - Limit
-     - Netlist
-     - Run
-   * - Bit errors, wake pattern at 30 mV peak
-     - 0
-     - 0
-     - 0
-     - bits
-     - 0
-     - extracted
-     - A
-   * - Bit errors, wake pattern at 30 mV peak
-     - 0
-     - 0
-     - 0
-     - bits
-     - 0
-     - schematic
-     - B
-   * - Margin at 30 mV, worst one or zero
-     - 11.11 (ff_hot)
-     - 12.82
-     - 13.13 (ss_cold)
-     - sigma
-     - 6 min
-     - extracted
-     - A
-   * - Margin at 30 mV, worst one or zero
-     - 11.23 (ff_hot)
-     - 13.38
-     - 14.30 (ss_cold)
-     - sigma
-     - 6 min
-     - schematic
-     - B
-   * - Bit errors, wake pattern at 15 mV peak
-     -
-     - 0
-     -
-     - bits
-     - 0
-     - extracted
-     - A
-   * - Margin at 15 mV
-     -
-     - 4.90
-     -
-     - sigma
-     - 4.5 min
-     - extracted
-     - A
-   * - Margin at 15 mV
-     -
-     - 4.72
-     -
-     - sigma
-     - 4.5 min
-     - schematic
-     - B
-   * - Bit errors, 5 mV peak (stretch)
-     -
-     - 5
-     -
-     - bits
-     - 0
-     - extracted
-     - A
-   * - Bit error rate at 30 mV, 10,220 bits with the .noise sigma injected
-     - 0 (tt, ss_cold)
-     - 0
-     - 1 in 10,220 (ff_hot)
-     -
-     -
-     - model
-     - H
-   * - Bit error rate at 15 mV, 10,220 bits with the .noise sigma injected
-     -
-     - 0, under 2.9e-4 (95 %)
-     -
-     -
-     -
-     - model
-     - H
-   * - Supply current while receiving, analog
-     - 5.47 (ss_cold)
-     - 5.55
-     - 5.81 (ff_hot)
-     - uA
-     - 10 at tt
-     - extracted
-     - A
-   * - Baseband loop phase margin
-     - 110.8 (ss_cold)
-     - 111.4
-     - 112.8 (ff_hot)
-     - deg
-     - 55 min
-     - extracted
-     - A
-   * - Baseband loop unity-gain frequency
-     - 139.1 (ss_cold)
-     - 140.6
-     - 145.0 (ff_hot)
-     - kHz
-     -
-     - extracted
-     - A
-   * - Settle-state phase margin
-     - 71.8 (tt)
-     - 71.8
-     - 84.0 (ss_cold)
-     - deg
-     - 55 min
-     - extracted
-     - A
-   * - Bit errors after a supply ramp and the sequence
-     - 0
-     - 0
-     - 0
-     - bits
-     - 0
-     - extracted
-     - A
-   * - Margin after a supply ramp
-     - 11.12 (ff_hot)
-     - 12.78
-     - 13.18 (ss_cold)
-     - sigma
-     - 6 min
-     - extracted
-     - A
-   * - Bit errors after a 1 V burst and the sequence
-     - 0
-     - 0
-     - 0
-     - bits
-     - 0
-     - extracted
-     - A
-   * - Bit errors with the carrier on from power-up into the search
-     -
-     - 0
-     -
-     - bits
-     - 0
-     - extracted
-     - A
-   * - Offset after trim, 20 mismatch samples
-     - 0.03
-     -
-     - 1.10
-     - mV
-     - 1.5
-     - extracted
-     - A
-   * - Offset after trim, 100 mismatch samples
-     -
-     -
-     - 1.22
-     - mV
-     - 1.5
-     - extracted
-     - E
-   * - Offset before trim, 20 samples
-     - 0.006
-     -
-     - 29.5
-     - mV
-     -
-     - extracted
-     - A
-   * - Trim range below the untrimmed trip point
-     - 32.4 (ss_cold)
-     - 35.1
-     - 39.8 (ff_hot)
-     - mV
-     - 24 min
-     - extracted
-     - A
-   * - Trim range above the untrimmed trip point
-     - 30.5 (ss_cold)
-     - 33.6
-     - 39.1 (ff_hot)
-     - mV
-     - 24 min
-     - extracted
-     - A
-   * - Widest trim step, 20 samples
-     - 2.44
-     -
-     - 3.28
-     - mV
-     -
-     - extracted
-     - A
-   * - Comparator hysteresis, full width
-     - 6.77 (ss_cold)
-     - 7.42
-     - 8.32 (ff_hot)
-     - mV
-     -
-     - extracted
-     - A
-   * - Comparator delay, 10 mV overdrive
-     - 1.12 (ss_cold)
-     - 1.14
-     - 1.42 (ff_hot)
-     - us
-     -
-     - extracted
-     - A
-   * - Detector step against the law
-     - 2.83 (ss_cold)
-     - 3.75
-     - 6.47 (ff_hot)
-     - %
-     - 10
-     - extracted
-     - A
-   * - Envelope step at the comparator input, model against transistors
-     -
-     - 1.46
-     -
-     - %
-     - 10
-     - model
-     - A
-   * - Baseband closed-loop gain, from the model bench
-     -
-     - 34.6
-     -
-     - V/V
-     - 30 to 50
-     - extracted
-     - A
-   * - cal step on bb_out, done against before start
-     - 0.071 (tt)
-     - 0.071
-     - 0.244 (ff_hot)
-     - mV
-     - 0.5
-     - extracted
-     - A
-   * - Step of bb_out at the Cf release, through done
-     - 0.068 (tt)
-     - 0.068
-     - 0.244 (ff_hot)
-     - mV
-     - 0.3
-     - extracted
-     - A
-   * - Residual of vgb and of the mirror gate at bb_out
-     -
-     - 0.003, 0.019
-     - 0.031, 0.043 (ss_cold)
-     - mV
-     - 0.1
-     - extracted
-     - A
-   * - Drift of bb_out over 50 ms after the sequence
-     -
-     - 0.035
-     - 0.134 (ff_hot)
-     - mV
-     - 0.3
-     - extracted
-     - A
-   * - gmin agreement of inm and bb_out
-     -
-     -
-     - 0.0001, 0.045 (ss_cold)
-     - mV
-     - 0.1
-     - extracted
-     - A
-   * - Baseline against vref at the operating point
-     - 0.74 (ff_hot)
-     -
-     - 1.67 (ss_cold)
-     - mV
-     - 3
-     - extracted
-     - A
-   * - Pseudo-resistor current at 200 mV
-     - 0.012 (ss_cold)
-     - 0.26
-     - 13.3 (ff_hot)
-     - pA
-     - 10
-     - schematic
-     - A
-
-The step at the Cf release is now read from just before the release to
-10 us after done, so it also holds the cal edge, which falls 2 clocks after
-the release. The decoded pattern at tt is shown below for both carrier
-peaks (run A, extracted core).
+The step at the Cf release is read from just before the release to 10 us
+after done, so it also holds the cal edge, which falls 2 clocks after the
+release. The decoded pattern at tt is shown below for both carrier peaks of
+the pin-set mode (run A, extracted core).
 
 .. image:: plots/pattern_tt.png
 
@@ -550,43 +262,45 @@ the kit's nearest views to the receiver's corners.
      - Unit
      - Limit
    * - Routing violations
-     - 0
+     - {FLOW_VIOL}
      -
      - 0
    * - Setup slack, slow corner
-     - 7,997.4
+     - {FLOW_SETUP_SLOW}
      - ns
      - 0 min
    * - Hold slack, slow corner
-     - 0.635
+     - {FLOW_HOLD_SLOW}
      - ns
      - 0 min
    * - Setup slack, fast corner
-     - 7,999.0
+     - {FLOW_SETUP_FAST}
      - ns
      - 0 min
    * - Hold slack, fast corner
-     - 0.167
+     - {FLOW_HOLD_FAST}
      - ns
      - 0 min
    * - Standard cells, without fill and tap cells
-     - 253
+     - {FLOW_CELLS}
      -
      -
    * - Cell area
-     - 2,566
+     - {FLOW_AREA}
      - um2
      -
    * - Power in the hold state, 100 kHz clock, tt 1.8 V Liberty
-     - 0.323
+     - {FLOW_POWER}
      - uW
      -
 
 The logic's own bench, 1000 searches around a behavioural comparator with
-offset and noise, ends none of its searches above 1.5 mV and checks the
-order of every output, and its reset test in Icarus leaves no output
-unknown (run A). The setup slack is large because the logic runs on the
-host's 100 kHz clock.
+offset and noise and 5,850 bits of frames in the adaptive mode, ends none of
+its searches above 1.5 mV and checks the order of every output, and its
+reset test in Icarus leaves no output unknown in either mode (run A). The
+setup slack is large because the logic runs on the host's 100 kHz clock; the
+outputs of the level sampler start on the falling edge and so get half a
+period.
 
 5 Detector
 ==========
@@ -625,7 +339,8 @@ below (detlaw, run A, extracted core).
 The current of each leaf at rest at tt is listed below (biascur, run A,
 extracted core), with the trim logic's from the flow's power report
 (sarflow, run A). The baseband stage draws no supply current of its own,
-since its OTA is part of the core.
+since its OTA is part of the core, and the level samplers draw only leakage
+and the charge of their switches (levels, run A).
 
 .. list-table::
    :header-rows: 1
@@ -641,42 +356,71 @@ since its OTA is part of the core.
      - 0.547
      - A
    * - core (OTA, comparator, trim DAC)
-     - 4.543
+     - 4.954
      - A
+   * - level samplers, leakage at rest (0.104 uA at ff_hot)
+     - 0.002
+     - A (levels)
    * - analog total at rest
-     - 5.528
+     - 5.940
      - A
-   * - analog total while receiving, 30 mV
-     - 5.55
-     - A
+   * - analog total while receiving, pin-set mode, 30 mV
+     - 5.96
+     - A (chain)
+   * - analog total while receiving, adaptive mode, 20 mV
+     - 5.95
+     - A (adaptive)
    * - trim logic in the hold state, 100 kHz clock
-     - 0.18
+     - 0.32
      - A (flow)
-   * - total while receiving
-     - 5.73
+   * - total while receiving, pin-set mode
+     - 6.28
      - A
 
 The chain runs co-simulate the trim logic, which draws nothing from vdd
 there, so the row of the specification (supply current while receiving,
-10 uA at tt) holds the analog figure. The logic's current is the flow's
-power at the typical Liberty divided by 1.8 V, and is almost all clock: the
-registers' clock pins and the clock tree switch at 100 kHz while the code is
-held. It is over the 0.01 uA that the budget gave the logic. A clock gate
-that stops the registers in the hold state, with only the start
-synchroniser clocked, would remove most of it, and is not built.
+10 uA at tt) holds the analog figure. The adaptive mode adds no bias
+current: its switches move charge of 0.2 pF samples once a clock, under
+1 nA at 100 kHz, and the current of the adaptive bench while receiving is
+that of the pin-set chain within the difference of their carriers. The
+logic's current is the flow's power at the typical Liberty divided by
+1.8 V, and is almost all clock: the registers' clock pins and the clock tree
+switch at 100 kHz while the code is held. It is over the 0.01 uA that the
+budget gave the logic, and the level sequencer raised it from 0.18 to
+0.32 uA. A clock gate that stops the registers in the hold state, with only
+the start synchroniser clocked, would remove most of it, and is not built.
+The OTA draws 0.41 uA more than in the first release, for the second pole
+at the low-MIM crossing (doc/failures.rst 6.3).
 
 7 Noise
 =======
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so every noise figure here is a .noise estimate. The noise at the
-comparator input in the receive state, integrated to 300 kHz, is 2.63 mV rms
-at tt (bbnoise, run A, extracted core), against a budget of 2.0 mV, of which
-vref contributes 0.24 mV. The receive-state noise of the chain runs gives
-2.62, 2.55 and 2.83 mV at tt, ss_cold and ff_hot (run A). The margins in
-sigma of section 4 divide the distance of the worst one and the worst zero
-from their trip points by these figures, and the bit error records of run H
-inject them at the comparator input of the model.
+transient, so every noise figure here is a .noise estimate unless it says
+otherwise. The noise at the comparator input in the receive state,
+integrated to 300 kHz, is 2.63 mV rms at tt (bbnoise, run A, extracted
+core), against a budget of 2.0 mV, of which vref contributes 0.24 mV. The
+receive-state noise of the chain runs gives 2.63, 2.57 and 2.79 mV at tt,
+ss_cold and ff_hot (run A). The margins in sigma of section 4 divide the
+distance of the worst one and the worst zero from their trip points by these
+figures, and the bit error records of the model inject them at bb_out,
+ahead of the comparator and the level samplers.
+
+In the adaptive mode the comparator's reference is a held node, so the
+ladder's noise leaves the comparator input and the level samplers add
+their own. Their kT/C noise, estimated from the leaf's capacitors at 70 C,
+is 82 uV rms at the reference (77 uV at tt): 73 uV frozen on R at the
+clear, 25 uV from the first one's copy on V1, and 24 and 14 uV from the
+averaged samples of V1 and V0, each times the divider's weight, against a
+budget of 0.5 mV. One transistor run at tt adds the noise to the transient
+(``make noise-record``, run H): Gaussian steps of 128 uV rms every 1 us at the
+OTA's input, sized from the .noise estimate, which the loop shapes as it
+shapes the OTA's own noise and which carried 2.23 mV rms at bb_out over the
+idle bits before the pattern. The 20 mV pattern in the adaptive mode decoded
+with no bit error, with its least margin at 7.11 sigma (idle zeros) against
+8.30 sigma in the same run without the source, and its ones at 9.26 against
+8.30 sigma. Each margin of that run is one draw of the noise, read against
+the .noise sigma of the noiseless state.
 
 8 Area
 ======
@@ -694,10 +438,10 @@ wiring.
      - Area (um2)
      - Source
    * - core (OTA, comparator, trim DAC)
-     - 8,734
+     - 9,556
      - drawn, run C
    * - trim logic
-     - 2,566
+     - 3,909
      - cell area from the flow, run A
    * - bias
      - 22,544
@@ -708,17 +452,115 @@ wiring.
    * - baseband
      - 4,046
      - estimate from devices
+   * - levels
+     - 6,642
+     - estimate from devices
 
 .. image:: plots/core_layout.png
    :height: 9cm
 
-9 Threshold codes and input range
+9 Threshold modes and input range
 =================================
 
-The threshold vthr sits above vref by the tap of a res_high_po ladder that
-thr1 and thr0 select. The taps below are those of the model bench at tt
-(run A, bias schematic, core extracted). While cal is high the threshold is
-code 0 whatever the pins.
+9.1 Adaptive mode
+-----------------
+
+With adapt high the comparator's reference follows the signal, so one
+setting of the pins serves every rated amplitude: thr1 and thr0 low,
+hyst_en low, adapt high (static, changed only while rst_n is low). At every
+rising clock edge (a bit centre) the logic decides the bit from the
+comparator, and a sample capacitor that tracked bb_out through the first
+half of the bit shares its charge with the level of the ones (V1) or of the
+zeros (V0). The comparator compares bb_out with V0 + k (V1 - V0), k =
+0.515 to 0.522 over the corners, from a capacitive divider. The levels are
+running averages whose time constants are capacitor ratios in clock periods
+(8.95 for V1 and 24.6 for V0 at every corner), so noise is averaged and not
+held. The first one after a clear is written whole into V1, so the lone
+zero that follows the wake pattern's first one is sliced at mid-swing.
+Before the first one of a frame the reference sits at the floor, tap 2 of
+the vthr ladder over vref. After 16 zero bits in a row that follow a one,
+the logic re-zeroes the baseband and clears the levels (section 10), so
+every frame starts at the floor whatever came before it, including a burst
+at the top of the range. During the search the comparator's reference is
+bb_out itself, so the trim nulls the comparator's own offset, and the OTA's
+offset, which V0 and V1 carry alike, does not enter the slicing level. The
+figures of the mode are given below (adaptive and levels benches, run A,
+and burst, run A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Floor, tap 2 over vref (levels)
+     - 22.02
+     - 23.83
+     - 19.97
+     - mV
+   * - Longest latency, carrier edge to data edge, 20 mV
+     - 2.75
+     - 2.73
+     - 2.86
+     - us
+   * - Longest latency, carrier edge to data edge, 500 mV
+     - 0.69
+     - 0.75
+     - 0.61
+     - us
+   * - Margin of the idle zeros against the floor, 20 mV
+     - 8.61
+     - 9.81
+     - 6.33
+     - sigma
+   * - Least margin of the pattern, 20 mV
+     - 8.30
+     - 9.21
+     - 6.33
+     - sigma
+   * - Least margin of the pattern, 500 mV
+     - 8.50
+     - 9.78
+     - 6.32
+     - sigma
+   * - Idle count before a re-zero
+     - 16
+     - 16
+     - 16
+     - bits
+   * - Re-zero, done low
+     - 0.42
+     - 0.42
+     - 0.42
+     - ms
+   * - 20 mV pattern 0.66 ms after a 500 mV burst, least margin
+     - 8.38
+     - 9.27
+     - 6.43
+     - sigma
+   * - Loss of V1 over eight zeros, from a 450 mV level (levels)
+     - 0.43
+     - 0.43
+     - 0.41
+     - mV
+   * - Current of the level leaf (levels)
+     - 1.85
+     - 0.58
+     - 104
+     - nA
+
+{RANGE}
+
+9.2 Pin-set mode
+----------------
+
+With adapt low the threshold vthr sits above vref by the tap of a
+res_high_po ladder that thr1 and thr0 select, as in the first release. The
+taps below are those of the model bench at tt (bias schematic, core
+extracted). While cal is high the threshold is code 0 whatever the pins.
 
 .. list-table::
    :header-rows: 1
@@ -738,7 +580,7 @@ code 0 whatever the pins.
      - 0, 1
      - 13.5
      - low
-     - carrier peak from 15 to 20 mV: 0 bit errors and 4.90 sigma at 15 mV at tt (run A)
+     - carrier peak of 15 mV at tt (rows decode_15mv and margin_15mv, run A)
    * - 2
      - 1, 0
      - 22.0
@@ -748,101 +590,17 @@ code 0 whatever the pins.
      - 1, 1
      - 44.0
      - high
-     - carrier peak of 30 mV at every corner: 0 bit errors, 11.11 sigma worst (run A)
+     - carrier peak of 30 mV at every corner (rows decode_30mv and margin_30mv, run A)
 
-Code 3 is used at 30 mV because at code 2 the zeros reach only about 4.5
-sigma at ff_hot. With code 3 and hysteresis on, the pattern decodes from
-30 mV up to 500 mV at tt and ff_hot, but at ss_cold a 60 mV carrier loses a
-lone zero after a one (run F), so the rated input range is 30 mV peak only,
-against an aim of 300 mV.
+A fixed level serves only a narrow band: at 60 mV and code 3 a lone zero
+after a one was lost at ss_cold (make range on commit 0e9aab3), because its
+data edge falls late when the swing is large against the trip. The pin-set
+mode is therefore rated at 30 mV at every corner and 15 mV at tt.
 
-The bit error records of the model (run H) are listed below, each over
-10,220 bits of PRBS-9 with the corner's .noise sigma injected at the
-comparator input. A long random stream is harder than the wake pattern: it
-keeps the carrier on half of the time, and where the high-pass of the
-pseudo-resistor is fastest (3.6 Hz at ff_hot) the baseline sinks towards
-half the step over the record, so ones are lost late in it. The wake
-pattern is a single frame after idle, which leaves the baseline at rest.
+9.3 Long records on the model
+-----------------------------
 
-The table gives the bit errors of each run of the amplitude sweep
-(``make sweep``, run H, doc/results/model_sweep.rst), out of 10,220 bits.
-At 30 mV and code 3 the bit error record (``make ber``, another seed) gives
-0 errors at tt and ss_cold and 1 at ff_hot, and at 15 mV and code 1 at tt
-0 errors (doc/results/model_ber.rst).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Peak (mV)
-     - Code 1, tt
-     - Code 1, ss_cold
-     - Code 1, ff_hot
-     - Code 3, tt
-     - Code 3, ss_cold
-     - Code 3, ff_hot
-   * - 5
-     - 5120
-     - 5120
-     - 5120
-     - not run
-     - not run
-     - not run
-   * - 7.5
-     - 5120
-     - 5110
-     - 5120
-     - not run
-     - not run
-     - not run
-   * - 10
-     - 4132
-     - 2627
-     - 5045
-     - not run
-     - not run
-     - not run
-   * - 12.5
-     - 51
-     - 1
-     - 3681
-     - not run
-     - not run
-     - not run
-   * - 15
-     - 0
-     - 0
-     - 1101
-     - not run
-     - not run
-     - not run
-   * - 20
-     - 0
-     - 0
-     - 1
-     - 588
-     - 19
-     - 4960
-   * - 25
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 2258
-   * - 30
-     - 0
-     - 6
-     - 0
-     - 0
-     - 0
-     - 9
-
-Code 1 serves 15 to 30 mV at tt and ss_cold, but at ff_hot, where its tap
-is lowest against the step, only from 20 mV; code 3 serves 25 and 30 mV
-at tt and ss_cold and 30 mV at ff_hot, where the record loses 9 ones in
-10,220 to the sinking baseline. The transistor rows hold the wake pattern
-itself, which these records do not replace.
+{BER}
 
 10 Power-up, trim and recovery
 ==============================
@@ -970,11 +728,16 @@ When IDLE_BITS zeros (16) follow a one, the logic runs a re-zero that
 clears the charge left on Cf by a strong burst without the host's recovery
 sequence. No bit is tracked after the last zero of the run, and one clock
 after its share has ended, done falls and cal, settle_cf, settle_cc and
-clear_levels rise. settle_cf falls after REZERO_CLOCKS (5), cal and
+clear_levels rise. settle_cf falls after REZERO_CLOCKS (20), cal and
 settle_cc follow after CC_CLOCKS (2), and done rises after RELEASE_CLOCKS
-(20) more, when clear_levels falls. The re-zero takes 27 clocks with done
-low. settle_bias and the trim code are left as they are. The receiver
-cannot decode while done is low, because cal shorts rf_in.
+(20) more, when clear_levels falls. The re-zero takes 42 clocks (0.42 ms)
+with done low. settle_bias and the trim code are left as they are. The
+receiver cannot decode while done is low, because cal shorts rf_in. Cf
+stays shorted for 20 clocks because the clear of the levels pulls charge
+out of vref (19 mV after a 500 mV burst at tt), which has to decay before Cf
+opens (doc/failures.rst 9.3). A frame that starts within the 16 zeros or
+the re-zero is lost; one that starts after done has risen again decodes,
+0.66 ms after a 500 mV burst in the burst bench.
 
 11 Corner crossings
 ===================
@@ -985,8 +748,12 @@ were missed: the pseudo-resistor current (13.3 pA at ss_hot_lv, ff_hot_lv
 and ff_passhigh), the agreement of bb_out at two values of gmin (0.146 mV at
 ff_cold_hv, 0.138 mV at ss_passlow), and the OTA's second pole (2.03 GBW at
 ss_passlow, where the baseband loop keeps 109.8 deg). The OTA was resized
-after that run, and its second pole now sits at 2.38 GBW at ss_passlow on
-the schematic (doc/failures.rst 6.3).
+after that run, and its second pole now sits at 2.38 GBW at ss_passlow and at
+2.76 GBW or more at the other crossings on the schematic, with gm2/gm1 of
+10.99 or more (otaol at every crossing, doc/failures.rst 6.3). The gmin
+figure belongs to the solver: at the cold crossings the receive-state
+operating point does not converge at any reltol tighter than 1e-3
+(doc/failures.rst 6.1).
 
 12 Model
 ========
@@ -1105,9 +872,10 @@ levels leaf in the adaptive mode with its controls driven directly: a
 clear, a sample shared into V1, the copy of a one and a sample shared into
 V0, with bb_out 0.3 V above vref). The table gives each parameter with the
 run that sets it and its values from the model bench at three corners, run
-by record-corners of ``make ber sweep`` on commit b571822 (`signoff sim
-signoff/wurx.toml model --corner tt,ss_cold,ff_hot -j 2`, core extracted,
-bias, detector, baseband and levels schematic).
+by record-corners of ``make ber sweep search-record`` in a clean clone of
+commit 93456ca (run H: ``signoff sim signoff/wurx.toml model --corner
+tt,ss_cold,ff_hot -j 2``, core extracted, bias, detector, baseband and
+levels schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1195,7 +963,7 @@ bias, detector, baseband and levels schematic).
    * - cal_shift (mV)
      - comparator, cal less hysteresis off
      - -1.13
-     - -1.01
+     - -1.06
      - -1.30
    * - cal_leak
      - cal_leak over step_transistors, det_out steps at 30 mV
@@ -1219,14 +987,14 @@ bias, detector, baseband and levels schematic).
      - 24.67
    * - vfloor (mV)
      - levels, vfloor - vref while cleared
-     - 19.00
-     - 20.57
-     - 17.24
+     - 22.02
+     - 23.83
+     - 19.97
    * - vfloor2 (mV)
      - levels, vfloor2 - vref while cleared
-     - 38.02
-     - 41.15
-     - 34.49
+     - 44.03
+     - 47.66
+     - 39.94
 
 
 thr_tap0 is below 3 nV at every corner. The gain is 34.4 at tt against the
@@ -1252,7 +1020,7 @@ tt). The results below are from the same three runs.
      - 1.41 %
    * - ss_cold
      - 131.62 mV
-     - 129.82 mV
+     - 129.83 mV
      - 1.36 %
    * - ff_hot
      - 96.31 mV
@@ -1309,7 +1077,7 @@ takes seconds at tt to recover. A carrier through the search alone leaves
 the trim code unchanged.
 
 13 Limits not met
-==================
+=================
 
 The rows below are not met. Each is given with its best figure and run.
 
@@ -1321,27 +1089,27 @@ The rows below are not met. Each is given with its best figure and run.
      - Limit
      - Best figure
      - Run
-   * - Noise at the comparator input, .noise estimate, tt
+   * - Noise at the comparator input, .noise estimate, tt (out of reach)
      - 2.0 mV
      - 2.63 mV
      - A
-   * - Pseudo-resistor current at 200 mV, ff_hot
+   * - Pseudo-resistor current at 200 mV, ff_hot (out of reach)
      - 10 pA
      - 13.3 pA
      - A
    * - Bit errors at 5 mV peak, tt (stretch)
      - 0
-     - 5
+     - {ERR5}
      - A
    * - Supply current while receiving, tt (stretch)
      - 5 uA
-     - 5.55 uA
+     - 5.96 uA
      - A
-   * - Rated input range, every corner
-     - aim of 300 mV
-     - 30 mV
-     - F
    * - Crossings (section 11)
      - as the rows
-     - 6 of 182 missed
+     - pseudo-resistor (3 rows) and gmin of bb_out (2 rows)
      - G
+   * - CI time, .ci/run on 8 cores
+     - 30 minutes
+     - {CITIME}
+     - A

@@ -6,7 +6,7 @@ The plan was reviewed against the specification before design work began,
 and a second review of the plan followed; the first build was then reviewed
 from a supply ramp (section 3). Each row below is a case that held, with its
 severity, the fix that is now in the design and the test or run that covers
-it. Results come from the runs named in section 5, with the core extracted
+it. Results come from the runs named in section 6, with the core extracted
 from its layout and the other cells from their schematics unless a result
 says otherwise; a result marked pending stands in signoff/pending with its
 figure.
@@ -158,7 +158,7 @@ The first build was run from a supply ramp and with inputs above the
 specified amplitude, its decode margins were read against the .noise
 estimate, and the settle phase that followed was reviewed by reading. Each
 row below is a case of that review with the fix now in the design and the
-test or run that covers it. Results are from the runs named in section 5,
+test or run that covers it. Results are from the runs named in section 6,
 on the extracted core unless the row says schematic.
 
 .. list-table::
@@ -310,7 +310,136 @@ that held.
        twelve phases at tt, with one transistor run at tt; sarbench checks
        the order of the outputs. Result: 0 bit errors after done in all 18 model runs (trim code 14 with and without the carrier), against 5 of 5 ones lost by the transistors and the model before the fix (doc/results/model_search.rst). The transistor run at tt after the fix read the frame 001011001100, but the same deck run again on the same files shows a d_cosim error (time reversal in the Icarus shim at 3.575 ms), for which signoff sim voids a run, as the run before the fix showed too; that check stands open (carrier_through_search in signoff/pending).
 
-5 Runs
+5 Review of the adaptive threshold
+==================================
+
+The adaptive mode and the drawn leaves were reviewed by reading and hand
+calculation against the measured figures of the drawn core. Each row below
+is a case of that review with the fix in the design and the run that covers
+it. Results come from the runs named in section 6, on the extracted core
+with every other leaf from its schematic unless the row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - A1
+     - One floor cannot serve both the first one at 15 mV and the idle
+       zeros: 4.5 sigma on the first one needs a trip of 14.8 mV or less
+       at tt, 6 sigma on the idle zeros 15.8 mV or more, 17.0 mV at ff_hot.
+     - serious
+     - The adaptive mode is rated from 20 mV with its floor on tap 2 of the
+       vthr ladder (22.0 mV at tt, 19.97 at ff_hot, 23.83 at ss_cold), and
+       15 mV stays on pin-set code 1 without hysteresis. A floor at 19 mV
+       left the idle zeros at 5.43 sigma at ff_hot, since the baseline sits
+       1.4 mV over vref there (doc/failures.rst 9.3, 9.4).
+     - adaptive at 20 mV at every corner, printing the margin of the
+       first one and of the leading idle zeros (row adaptive_idle_margin,
+       at least 6 sigma, own). Result: 0 bit errors at every corner; idle zeros 8.61 sigma at tt, 9.81 at ss_cold and 6.33 at ff_hot, first one 9.73, 11.05 and 7.95 sigma (met).
+   * - A2
+     - The chain's poles and the comparator put a data edge about 2.6 us
+       after its carrier edge at 20 mV at ff_hot, so an eye of 3 us either
+       side fails at the low end.
+     - serious
+     - The budget is the latency from carrier edge to data edge, at most
+       3.5 us on every edge, which leaves 1.5 us to the bit centre and
+       bounds any cut of OTA or comparator current.
+     - adaptive prints the longest latency of a rising and of a falling
+       data edge and counts stray edges, at 20 and 500 mV at every corner
+       (rows adaptive_latency, at most 3.5 us, and adaptive_stray_edges,
+       own). Result: at 20 mV the longest data edge comes 2.75 us after its carrier edge at tt, 2.73 at ss_cold and 2.86 at ff_hot, at 500 mV 0.69, 0.75 and 0.61 us, with no stray edge (met).
+   * - A3
+     - No element gives both the hold over eight zeros and the return
+       within milliseconds at every corner: the pseudo-resistors spread by
+       15,000 and a subthreshold bleed is constant.
+     - serious
+     - The levels are running averages of samples taken at the clock edges
+       on two 0.21 pF capacitors that alternate bit by bit and share with
+       V1 (8 units, ratio 8.95) or V0 (24 units, ratio 24.6), so the time
+       constant is a capacitor ratio in clock periods (cells/levels.spice).
+     - levels, the leaf with the bias cell at every corner (rows
+       levels_hold, levels_return and levels_reference_error, own).
+       Result: V1 loses 0.43, 0.43 and 0.41 mV of a 450 mV level over eight zeros, returns to within 0.1 mV of the floor 6.6, 25.9 and 5.6 us after the clear, and after a frame of 45 mV swing the reference lies 0.29, 0.42 and 0.12 mV from V0 + (V1 - V0)/2 at tt, ss_cold and ff_hot (met). After a 450 mV frame it lies 5.5 to 7.8 mV off, 3 % of the half eye, from the divider's coupling (doc/failures.rst 9.1).
+   * - A4
+     - A reference tied to the fixed baseline follows only half of the
+       sag of a long record at ff_hot, where the high-pass is at 3.6 Hz.
+     - serious
+     - The reference is V0 + k (V1 - V0) with V0 the average of the
+       zeros, so a sinking waveform takes the reference with it.
+     - make ber on the model at 20, 30 and 500 mV at every corner, 10,220
+       bits of PRBS-9 in the adaptive mode with the .noise sigma injected
+       at bb_out. Result: {A4}
+   * - A5
+     - Noise lifts a peak-held level, and neither the silent transient nor
+       the linear .noise run shows it.
+     - moderate
+     - The levels average samples. The model records and one transistor
+       run put the noise at bb_out ahead of the level samplers.
+     - make ber and make sweep (model), and make noise-record, the
+       adaptive bench at 20 mV at tt with Gaussian steps at the OTA's input
+       against the same run without them (transistors). Result: {A5}
+   * - A6
+     - The settle sequence did not clear a held level, so a frame after an
+       overload and the sequence kept 3.2 sigma at ff_hot.
+     - moderate
+     - clear_levels is high through reset, the sequence and every re-zero,
+       and ties V1, V0 and the reference to taps 3, 0 and 2.
+     - burst, four ones at 500 mV and a 20 mV pattern 0.66 ms later at
+       every corner in the adaptive mode (rows burst_decode and
+       burst_margin, own). Result: 0 bit errors at every corner, margins 8.38 sigma at tt, 9.27 at ss_cold and 6.43 at ff_hot (met).
+   * - A7
+     - The eye at 20 mV at ff_hot leaves 6.4 sigma a side, and decay,
+       sampler offset and trim residual together could leave the last zero
+       of a run at 5.0 sigma.
+     - moderate
+     - The reference error is budgeted as one sum of at most 1.2 mV at
+       20 mV at ff_hot; in the mode the search trims the comparator against
+       bb_out itself, so the OTA's offset does not enter the reference.
+     - The chain at 20 mV at ff_hot over the 20 mismatch samples named by
+       the review was not run (about 180 core-minutes, review_A7_mismatch
+       in signoff/pending). Result: not run; the levels bench gives the reference error without mismatch (A3), and the adaptive rows keep 6.33 sigma at 20 mV at ff_hot.
+   * - A8
+     - CI took 35.6 minutes against 30, and the drawn leaves and a range
+       sweep in CI would add far more.
+     - moderate
+     - Only the two ends of the rated range run in CI, the sweep is
+       make range, and the cost of the benches was read from their time
+       steps and cut where the figures allowed (doc/failures.rst 8.6).
+     - .ci/run timed on a clean clone, with the core-minutes of each bench.
+       Result: {A8}
+   * - A9
+     - An average rises by an eighth of the swing on the first one, so the
+       lone zero after a frame's first one is lost at 60 mV at ss_cold as
+       at code 3.
+     - serious
+     - copy_one writes the first one after a clear whole into V1 (bb_out
+       straight onto C1 for the second half of that bit), later ones
+       average into it, and after 16 zeros in a row following a one the
+       logic clears the levels, so every frame starts at the floor.
+     - adaptive at 500 mV at every corner, with the latency of the falling
+       edges; make range at 60 mV at ss_cold; burst for a strong burst
+       followed by a 20 mV frame. Result: {A9}
+   * - A10
+     - A strong burst left bb_out about 466 mV under its baseline and
+       still 426 mV under it 100 us later, because the pseudo-resistor had
+       moved charge onto Cf, and nothing told the host to run the
+       recovery sequence.
+     - serious
+     - After 16 zeros in a row following a one, trim_sar re-zeroes the
+       baseband by itself: done falls, cal shorts rf_in and Cf is shorted
+       for 20 clocks, Cf opens, cal falls 2 clocks later and done rises 20
+       clocks after that (42 clocks, 0.42 ms). 20 clocks let the kick that
+       the clear of the levels gives vref decay before Cf opens
+       (doc/failures.rst 9.3). done low tells the host not to read data.
+     - burst at every corner (rows burst_decode and burst_margin). Result:
+       before the re-zero bb_out sits 424, 506 and 291 mV under its baseline at tt, ss_cold and ff_hot; the 20 mV pattern after it decodes with 0 bit errors and 6.43 to 9.27 sigma (met), and done is low for 420 us.
+
+6 Runs
 ======
 
 Unless a result names another run, it comes from one run of ``signoff run

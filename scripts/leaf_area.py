@@ -2,7 +2,7 @@
 # ==============================================================================
 # leaf_area.py : area estimate of the undrawn leaves
 # ==============================================================================
-"""python3 scripts/leaf_area.py [CELL.spice ...]   (default: bias, detector, baseband)
+"""python3 scripts/leaf_area.py [CELL.spice ...]   (default: bias, detector, baseband, levels)
 
 An estimate from the devices alone, until the leaves are drawn.
 """
@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["bias", "detector", "baseband"]
+LEAVES = ["bias", "detector", "baseband", "levels"]
 
 # A transistor covers W x (L + 2 x 0.29 um) of diffusion. Wells, taps, gate
 # contacts and wiring multiply that by MOS_PACKING, the figure of the drawn

@@ -168,15 +168,15 @@ The table lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, detector, baseband, core (ota, comparator, trim_dac) and the top wiring rx_analog; the repeated units of trim_dac.spice and ota.spice are typed out by cells/units.py |
+| cells/ | one subcircuit a file: bias, detector, baseband, levels (the level samplers and reference of the adaptive mode), core (ota, comparator, trim_dac) and the top wiring rx_analog; the repeated units of trim_dac.spice and ota.spice are typed out by cells/units.py |
 | layout/core.py | the drawn core, one klayout.db script that writes build/gds/core.gds |
-| rtl/trim_sar.sv | the settle sequence and the trim search, majority of 19 samples a bit |
+| rtl/trim_sar.sv | the settle sequence, the trim search (majority of 19 samples a bit), the level samplers' switches and the re-zero of the adaptive mode |
 | model/wurx.va | the Verilog-A model of the receiver at the level of the envelope (OpenVAF) |
 | flow/ | the trim logic through the kit's OpenROAD flow on sky130hd (sarflow), its SDC and corner settings |
 | benches/ | ngspice decks, one a bench, the shared host interface, measurements and noise margin, the model bench (model.py, model/) and the logic testbenches |
 | design/ | the budget script and its inputs, the corner crossings and the configuration of the model records |
 | signoff/ | the sign-off configurations (wurx for the receiver, core for the drawn core, ota for the OTA's design rules), the copy of the locked limits and the pending list |
-| scripts/ | plots, the model records and the tables of doc/results/ |
+| scripts/ | plots, the model records, the tables of doc/results/ (one writer, results_table.py), the datasheet's summary (summary_table.py), the noisy wiring of the noise record and the core-minutes of a run (bench_time.py) |
 | tests/ | pytest cases, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, failure notes, results tables, plots |
 
@@ -197,13 +197,11 @@ extraction), its row and the fourth fault, two DAC units swapped in the
 layout (LVS). Its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, which
 is not a sign-off. signoff/pending is the one list of what is not met or
-not built yet, each with its reason, and `make test` prints it.
-.ci/run on a clean clone of commit 6aa7db8 with an empty HOME took 35.6
-minutes on 8 cores (2137 s), over the 30 minutes it is held to (ci_time in
-that list). One transistor run of the model records ran beside it at the
-lowest priority throughout, and three record runs over its last five
-minutes. The run before it, on d8fe14a, took 32.0 minutes and failed only in
-the flow (doc/failures.rst 8.3).
+not built yet, each with its reason, and `make test` prints it, followed by
+the core-minutes of each bench's ngspice runs (scripts/bench_time.py, each
+run's time from its deck to the end of its log, on one core).
+
+{CI}
 
 ## 5 Use
 
@@ -219,7 +217,8 @@ the flow (doc/failures.rst 8.3).
 | `make range` | the adaptive threshold mode from 20 to 500 mV peak at three corners, and at tt with the host clock 2.5 us early, into doc/results/range.rst (outside CI) |
 | `make model` | the model bench at tt: every parameter from block runs, then model against transistors |
 | `make sarflow` | the trim logic through the kit's flow, routed and timed at the slow and fast Liberty |
-| `make ber`, `make sweep`, `make search-record` | the model records: bit error rate with noise, amplitude sweep, carrier through the search, into doc/results/ (outside CI) |
+| `make ber`, `make sweep`, `make search-record` | the model records: bit error rate with noise and amplitude sweep in both modes, carrier through the search with one transistor run, into doc/results/ (outside CI) |
+| `make noise-record` | the adaptive mode at 20 mV at tt with a seeded noise source at the OTA's input, beside the same run without it (outside CI) |
 | `make plots` | the datasheet's plots from the folders of one run (PLOT_RUN), with the model's step (`make model-step`, PLOT_MODEL) |
 | `make datasheet-pdf` | build/datasheet.pdf from doc/datasheet.rst, with rst2pdf (Debian's package, not installed by .ci/run) |
 | `signoff sim signoff/wurx.toml BENCH --corner tt` | one bench at one corner |
