@@ -29,12 +29,12 @@ Xpdac2  ib_dac ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=5.3 ad=0.58 as=0.5
 * vthr ladder, taps at 13.5, 22 and 44 mV
 * ------------------------------------------------------------------------------
 * l=109.6 gives 110 kOhm at tt, head resistance included. Tap 1 sits at
-* 13.5 mV, the middle of the eye of the 15 mV range, and tap 2 stays at
-* 22 mV. Taps 2 and 3 are also the floor of the adaptive mode and twice it
+* 14.4 mV, the middle of the eye of the 15 mV range with the comparator's
+* trim residual at tt, and tap 2 stays at 22 mV. Taps 2 and 3 are also the floor of the adaptive mode and twice it
 * (ports tap2 and tap3), since the idle zeros need 6 sigma of 2.8 mV at
 * ff_hot, where the taps fall to 20 and 40 mV, with the OTA's offset on top.
-Xr1     tap1  vref  vss sky130_fd_pr__res_high_po w=0.35 l=134.5
-Xr2     tap2  tap1  vss sky130_fd_pr__res_high_po w=0.35 l=84.7
+Xr1     tap1  vref  vss sky130_fd_pr__res_high_po w=0.35 l=143.5
+Xr2     tap2  tap1  vss sky130_fd_pr__res_high_po w=0.35 l=75.7
 Xr3a    tap3m tap2  vss sky130_fd_pr__res_high_po w=0.35 l=109.6
 Xr3b    tap3  tap3m vss sky130_fd_pr__res_high_po w=0.35 l=109.6
 

@@ -578,7 +578,7 @@ extracted). While cal is high the threshold is code 0 whatever the pins.
      - trim search only
    * - 1
      - 0, 1
-     - 13.5
+     - 14.4
      - low
      - carrier peak of 15 mV at tt (rows decode_15mv and margin_15mv, run A)
    * - 2
@@ -600,7 +600,53 @@ mode is therefore rated at 30 mV at every corner and 15 mV at tt.
 9.3 Long records on the model
 -----------------------------
 
-{BER}
+The bit error records of the model (run H, doc/results/model_ber.rst) each
+take 10,220 bits of PRBS-9 after the search, with the corner's .noise sigma
+injected at bb_out ahead of the level samplers and the comparator. A long
+random stream is harder than the wake pattern: it keeps the carrier on half
+of the time, and where the high-pass of the pseudo-resistor is fastest
+(3.5 Hz at ff_hot) the whole waveform sinks over the record. The table gives
+the bit errors out of 10,220.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Mode
+     - Peak (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - adaptive
+     - 20
+     - 0
+     - 0
+     - 0
+   * - adaptive
+     - 30
+     - 0
+     - 0
+     - 0
+   * - adaptive
+     - 500
+     - 0
+     - 0
+     - 0
+   * - pin-set, code 3
+     - 30
+     - 0
+     - 0
+     - 1
+   * - pin-set, code 1
+     - 15
+     - 0
+     - not run
+     - not run
+
+At ff_hot the zeros sink by 17 mV over the record at 20 mV and by 37 mV at
+30 mV. In the adaptive mode the level of the zeros follows them; with code 3
+the fixed trip does not, and a one is lost late in the record.
+{SWEEP}
 
 10 Power-up, trim and recovery
 ==============================
@@ -1055,20 +1101,12 @@ records` for all four. Each writes its table,
 with the commit and the command that made it, into
 doc/results/model_ber.rst, model_sweep.rst and model_search.rst.
 
-In the adaptive mode the model read every one of the 10,220 bits at every
-amplitude from 15 to 500 mV peak at tt, ss_cold and ff_hot, with the
-receive-state noise at bb_out (2.63, 2.57 and 2.79 mV rms at code 0), in
-the records of ``make ber sweep`` on commit b571822. In the same records the
-pin-set mode lost 1 bit at 30 mV with code 3 at ff_hot in the BER run and 6
-in the sweep, where the baseline sinks by 37 mV over the record, while the
-adaptive mode at 30 mV lost none there. The logic reads cmp only from
-0.3 us before to 0.2 us after each rising clock edge, because every edge of
-data is an event for Icarus, which cannot step back when ngspice rejects a
-time step. ngspice does step back on the falling clock edges, where the
-level switches close, and d_cosim's shim reports each of those calls as a
-time reversal, but none of them fell within a window. An adaptive run of
-10,220 bits takes about 1.1 minutes on one core, a pin-set run about
-0.8 minutes.
+The logic reads cmp only from 0.3 us before to 0.2 us after each rising
+clock edge, because every edge of data is an event for Icarus, which cannot
+step back when ngspice rejects a time step. ngspice does step back behind
+Icarus in the model runs, about 1,700 times in each record, and
+doc/results/model_ber.rst counts them and how many fell within a window of
+cmp. An adaptive run of 10,220 bits takes about 1 minute on one core.
 
 The search record shows that a carrier present when Cf is released is
 stored: the wake pattern that follows is then lost (5 bit errors of 5 ones

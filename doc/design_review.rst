@@ -373,7 +373,7 @@ with every other leaf from its schematic unless the row says model.
        zeros, so a sinking waveform takes the reference with it.
      - make ber on the model at 20, 30 and 500 mV at every corner, 10,220
        bits of PRBS-9 in the adaptive mode with the .noise sigma injected
-       at bb_out. Result: {A4}
+       at bb_out. Result: 0 bit errors in 10,220 at 20, 30 and 500 mV at tt, ss_cold and ff_hot (model, run H). At ff_hot the zeros sink by 17 mV over the record at 20 mV and by 37 mV at 30 mV, and the reference follows them; the pin-set mode with code 3 loses 1 bit at 30 mV there.
    * - A5
      - Noise lifts a peak-held level, and neither the silent transient nor
        the linear .noise run shows it.
@@ -382,7 +382,7 @@ with every other leaf from its schematic unless the row says model.
        run put the noise at bb_out ahead of the level samplers.
      - make ber and make sweep (model), and make noise-record, the
        adaptive bench at 20 mV at tt with Gaussian steps at the OTA's input
-       against the same run without them (transistors). Result: {A5}
+       against the same run without them (transistors). Result: the model records read every bit in the adaptive mode with the noise ahead of the samplers (A4). The transistor run carried 2.23 mV rms at bb_out and decoded the pattern with no error; its least margin, one draw of the noise read against the .noise sigma, was 7.11 sigma against 8.30 without the source (run H).
    * - A6
      - The settle sequence did not clear a held level, so a frame after an
        overload and the sequence kept 3.2 sigma at ff_hot.

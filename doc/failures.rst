@@ -690,3 +690,15 @@ comparator's delay put the trips at +47 and -62 mV and their mean at
 the adaptive benches the trip ramp now peaks at 30 mV at most and starts
 after the re-zero that follows the pattern, so that the levels start from
 the floor and the slope at the trips is that of the pin-set ramp.
+
+9.5 A host clock a quarter bit early
+------------------------------------
+With the host's clock 2.5 us before the bit centres (adaptshift, ``make
+range``), the host reads data 2.5 us after each bit boundary. At 20 mV at tt
+the data edges come 2.75 to 2.96 us after their carrier edges, so the first
+ones were read before data rose: 4 bit errors and a least margin of
+3.7 sigma, while 30 and 45 mV decoded with 8.3 and 8.4 sigma. The levels
+are not the cause, since the idle zeros kept 8.6 sigma. The latency budget
+leaves 1.5 us between the last data edge and the bit centre, so the
+datasheet states that the rising clock edges must come no earlier than
+1 us before the bit centres; no change was made to the design.

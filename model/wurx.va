@@ -44,7 +44,7 @@ module wurx(vdd, vss, env, data, bb_out, trim4, trim3, trim2, trim1, trim0,
     parameter real f_lp2     = 0.0      from [0:inf);  // Hz, second loop pole, 0 for none
     parameter real baseline  = 0.0;                    // V, bb_out against vref, no carrier
     parameter real thr_tap0  = 0.0;                    // V, vthr against vref, code 0
-    parameter real thr_tap1  = 13.5e-3;                // V, code 1
+    parameter real thr_tap1  = 14.4e-3;                // V, code 1
     parameter real thr_tap2  = 22.0e-3;                // V, code 2
     parameter real thr_tap3  = 44.0e-3;                // V, code 3
     parameter real offset    = 0.0;                    // V, trip against vthr, code 16, no hysteresis

@@ -3,9 +3,9 @@
 # ==============================================================================
 """Write the datasheet's table of results from the values of sign-off runs.
 
-Each run is given as LABEL=FOLDER, where FOLDER holds spec/values.csv of a
-`signoff run` or `signoff sim`. The rows and their words come from the
-sign-off configurations, with their included limits. For every row and
+Each run is given as LABEL=FOLDER=CONFIG, where FOLDER holds spec/values.csv
+of a `signoff run` or `signoff sim` of the configuration CONFIG, whose rows,
+with its included limits, give the words and bars. For every row and
 point of a run the table gives the least and the greatest value over the
 corners, with the corner, and the value at tt.
 """
@@ -141,21 +141,19 @@ def markdown(table, note):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a run's output folder")
-    parser.add_argument("--config", action="append", required=True, help="a sign-off configuration")
+    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER=CONFIG: a run's output folder and its configuration")
     parser.add_argument("--note", required=True, help="the sentence that names the runs")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--markdown", action="store_true", help="a Markdown table in place of reStructuredText")
     args = parser.parse_args(argv)
     try:
-        rows = load_rows(args.config)
-        runs = []
+        table = []
         for item in args.runs:
-            label, sep, folder = item.partition("=")
-            if not sep or not label:
-                raise ValueError(f"{item} is not LABEL=FOLDER")
-            runs.append((label, read_values(folder)))
-        table = lines(runs, rows)
+            parts = item.split("=")
+            if len(parts) != 3 or not all(parts):
+                raise ValueError(f"{item} is not LABEL=FOLDER=CONFIG")
+            label, folder, config = parts
+            table += lines([(label, read_values(folder))], load_rows([config]))
         text = markdown(table, args.note) if args.markdown else rst(table, args.note)
     except (ValueError, KeyError) as error:
         print(f"summary_table: {error}", file=sys.stderr)
