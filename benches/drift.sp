@@ -11,6 +11,7 @@
 .param t_start = 510u
 .param t_again = 1
 .param t_lead  = 0
+.param ramp_delay = 0
 .param clock_shift = 0
 .param adapt   = 0
 .param rf_peak = 0

@@ -42,7 +42,7 @@ let vdd    = interpolate({$run}.v(vdd))
 let vgb    = interpolate({$run}.v(xrx.vgb))
 let bb_out = interpolate({$run}.v(xrx.bb_out))
 let vref   = interpolate({$run}.v(xrx.vref))
-let vthr   = interpolate({$run}.v(xrx.vthr))
+let vthr   = interpolate({$run}.v(xrx.vcmp))
 let data   = interpolate({$run}.v(data))
 let done   = interpolate({$run}.v(done))
 set wr_singlescale

@@ -206,7 +206,7 @@ transistors, 1.98 V, 70 C, resistors and capacitors low.
 Each figure names the run that made it. The runs are listed below.
 
 - run A: ``signoff run signoff/wurx.toml`` in ``.ci/run`` (``make test``) on
-  a clean clone of commit {COMMIT} with an empty HOME, core extracted, bias,
+  a clean clone of commit 7d7cf36 with an empty HOME, core extracted, bias,
   detector, baseband and levels schematic;
 - run B: ``make schematic`` (``signoff sim signoff/wurx.toml chain
   --schematic``) in the same ``make test``, every cell schematic;
@@ -262,35 +262,35 @@ the kit's nearest views to the receiver's corners.
      - Unit
      - Limit
    * - Routing violations
-     - {FLOW_VIOL}
+     - 0
      -
      - 0
    * - Setup slack, slow corner
-     - {FLOW_SETUP_SLOW}
+     - 2,996.3
      - ns
      - 0 min
    * - Hold slack, slow corner
-     - {FLOW_HOLD_SLOW}
+     - 0.638
      - ns
      - 0 min
    * - Setup slack, fast corner
-     - {FLOW_SETUP_FAST}
+     - 2,998.9
      - ns
      - 0 min
    * - Hold slack, fast corner
-     - {FLOW_HOLD_FAST}
+     - 0.170
      - ns
      - 0 min
    * - Standard cells, without fill and tap cells
-     - {FLOW_CELLS}
+     - 367
      -
      -
    * - Cell area
-     - {FLOW_AREA}
+     - 3,934
      - um2
      -
    * - Power in the hold state, 100 kHz clock, tt 1.8 V Liberty
-     - {FLOW_POWER}
+     - 0.576
      - uW
      -
 
@@ -441,7 +441,7 @@ wiring.
      - 9,556
      - drawn, run C
    * - trim logic
-     - 3,909
+     - 3,934
      - cell area from the flow, run A
    * - bias
      - 22,544
@@ -646,7 +646,63 @@ the bit errors out of 10,220.
 At ff_hot the zeros sink by 17 mV over the record at 20 mV and by 37 mV at
 30 mV. In the adaptive mode the level of the zeros follows them; with code 3
 the fixed trip does not, and a one is lost late in the record.
-{SWEEP}
+
+The amplitude sweep (``make sweep``, run H, doc/results/model_sweep.rst,
+another seed) gives the bit errors out of 10,220 below. The adaptive mode
+read every bit at every amplitude from 15 to 500 mV at every corner. The
+pin-set codes each serve a narrow band: code 1 loses bits below 15 mV at
+tt and ss_cold and below 20 mV at ff_hot, and code 3 loses bits at 25 mV at
+ff_hot and at 20 mV everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Peak (mV)
+     - Adaptive, tt
+     - Adaptive, ss_cold
+     - Adaptive, ff_hot
+     - Code 1, ff_hot
+     - Code 3, tt
+     - Code 3, ff_hot
+   * - 15
+     - 0
+     - 0
+     - 0
+     - 905
+     - not run
+     - not run
+   * - 20
+     - 0
+     - 0
+     - 0
+     - 0
+     - 572
+     - 4953
+   * - 25
+     - not run
+     - not run
+     - not run
+     - 0
+     - 0
+     - 2191
+   * - 30
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 6
+   * - 60, 150, 300, 500
+     - 0
+     - 0
+     - 0
+     - not run
+     - not run
+     - not run
+
+The model's 15 mV points read clean in the adaptive mode, but the mode is
+rated from 20 mV, where the transistor runs hold its margins (section 9.1).
 
 10 Power-up, trim and recovery
 ==============================
@@ -1137,7 +1193,7 @@ The rows below are not met. Each is given with its best figure and run.
      - A
    * - Bit errors at 5 mV peak, tt (stretch)
      - 0
-     - {ERR5}
+     - 5
      - A
    * - Supply current while receiving, tt (stretch)
      - 5 uA
@@ -1149,5 +1205,5 @@ The rows below are not met. Each is given with its best figure and run.
      - G
    * - CI time, .ci/run on 8 cores
      - 30 minutes
-     - {CITIME}
+     - 78.1 minutes, with record runs beside it
      - A

@@ -308,7 +308,7 @@ that held.
      - make search-record, the model with trim_sar from reset and a 30 mV
        carrier on through the sequence at three corners and keyed at
        twelve phases at tt, with one transistor run at tt; sarbench checks
-       the order of the outputs. Result: 0 bit errors after done in all 18 model runs (trim code 14 with and without the carrier), against 5 of 5 ones lost by the transistors and the model before the fix (doc/results/model_search.rst). The transistor run at tt after the fix read the frame 001011001100, but the same deck run again on the same files shows a d_cosim error (time reversal in the Icarus shim at 3.575 ms), for which signoff sim voids a run, as the run before the fix showed too; that check stands open (carrier_through_search in signoff/pending).
+       the order of the outputs. Result: 0 bit errors after done in all 18 model runs (trim code 14 with and without the carrier), against 5 of 5 ones lost by the transistors and the model before the fix (doc/results/model_search.rst). The transistor run at tt after the fix read the frame 001011001100, but the same deck run again on the same files shows a d_cosim error (time reversal in the Icarus shim at 3.575 ms), for which signoff sim voids a run, as the run before the fix showed too; that check stood open until the step back behind the logic was cured (doc/failures.rst 8.5): the transistor run in the record of commit 93456ca read the frame with 0 bit errors and a verdict of figures (doc/results/model_search.rst).
 
 5 Review of the adaptive threshold
 ==================================
@@ -411,7 +411,7 @@ with every other leaf from its schematic unless the row says model.
        make range, and the cost of the benches was read from their time
        steps and cut where the figures allowed (doc/failures.rst 8.6).
      - .ci/run timed on a clean clone, with the core-minutes of each bench.
-       Result: {A8}
+       Result: .ci/run on a clean clone of commit 7d7cf36 took 78.1 minutes with record runs beside it, 462 CPU-minutes of ngspice, against 30 minutes (pending, ci_time); the drift bench fell from about 34 to under 6 CPU-minutes, the trim samples take 151, the adaptive and burst rows 112 (README.md, section 4).
    * - A9
      - An average rises by an eighth of the swing on the first one, so the
        lone zero after a frame's first one is lost at 60 mV at ss_cold as
@@ -442,23 +442,28 @@ with every other leaf from its schematic unless the row says model.
 6 Runs
 ======
 
-Unless a result names another run, it comes from one run of ``signoff run
-signoff/wurx.toml`` in ``.ci/run`` (``make test``) on a clean clone of
-commit 6a80a4b on 2026-12-26,
-where the core cell is simulated from the netlist extracted from
-build/gds/core.gds and bias, detector and baseband from their schematics
-with junction areas and estimated wire loads, at tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low).
-The schematic figures of B3 come from ``make schematic`` (``signoff
-sim signoff/wurx.toml chain --schematic``) in the same ``make test``. The
-crossings come from ``make crossings`` and the input range from ``make
-range``, both on commit 0e9aab3, which has the same circuits, and the 100
-mismatch samples from ``make mismatch`` with the benches of 6a80a4b; each
-has its table in doc/results/ and README.md says which bench changed in
-between. The SAMPLES = 15
+Unless a result names another run, the results of sections 1 to 4 come from
+one run of ``signoff run signoff/wurx.toml`` in ``.ci/run`` (``make test``)
+on a clean clone of commit 6a80a4b on 2026-12-26, before the OTA was
+resized and the level samplers were added, where the core cell is simulated
+from the netlist extracted from build/gds/core.gds and bias, detector and
+baseband from their schematics with junction areas and estimated wire
+loads, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
+ff_hot (1.98 V, 70 C, res and cap low). The schematic figures of B3 come
+from ``make schematic`` in the same ``make test``. The crossings come from
+``make crossings`` and the input range of B2 from ``make range``, both on
+commit 0e9aab3, and the 100 mismatch samples from ``make mismatch`` with the
+benches of 6a80a4b; each has its table in doc/results/. The SAMPLES = 15
 figure of S3 comes from a scratch build of sarbench that is not part of the
-project. Case M1 comes from ``make search-record`` and its transistor run
-in a clean checkout of commit 6aa7db8 (doc/results/model_search.rst), and
-the cases before the fix from the same record on the working tree of
-6d75d9b, with the model of d8fe14a and
-the earlier order in trim_sar (doc/failures.rst 4.3).
+project. Case M1 comes from ``make search-record`` and its transistor run in
+a clean checkout of commit 6aa7db8 for the cases before the fix, and in a
+clean clone of commit 93456ca for the transistor run after it.
+
+The results of section 5 come from ``signoff sim signoff/wurx.toml adaptive
+burst levels --corner tt,ss_cold,ff_hot`` on the files of commit 93456ca
+(adaptive at 20 and 500 mV), from the records of ``make ber sweep
+search-record``, ``make noise-record`` and ``make range`` in a clean clone
+of that commit, and from run A of the datasheet (7d7cf36) for A8. The
+circuits of 93456ca differ from those of run A only in tap 1 of the vthr
+ladder (13.5 against 14.4 mV, doc/failures.rst 9.6), which the adaptive
+mode does not use.

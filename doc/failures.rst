@@ -584,9 +584,17 @@ reversal in Icarus Shim VPI" from d_cosim, and signoff sim voids the run.
 scripts/model_records.py read the figures from the run's log without
 looking at that verdict, so doc/results/model_search.rst gives transistor
 figures from a voided run (seen in the same deck run on the files of
-6d75d9b and of 6aa7db8). The fix, a carrier that stops a bit before done
-and a script that fails on signoff's verdict, is not in this commit, and
-carrier_through_search stands in signoff/pending.
+6d75d9b and of 6aa7db8). A carrier that stops before done would have
+avoided the error but is another case, so the case was kept as it is meant:
+the carrier stays on through the Cf release and done. The script now reads
+signoff sim's own line for the run and fails on any verdict other than
+figures (tests/test_records.py). The step back behind the logic that the
+shim reports was then found and cured at its cause (8.5). The same deck
+ran without the error once more on the files of f7edb86, still at 1 ps, and
+on this revision at 10 ns. A first run of this
+revision was voided only because the new latency measure t_data was not yet
+in the bench's may_fail; with it the record's transistor run stands, as
+doc/results/model_search.rst gives it.
 
 8.5 Steps back behind the logic
 -------------------------------
@@ -702,3 +710,41 @@ are not the cause, since the idle zeros kept 8.6 sigma. The latency budget
 leaves 1.5 us between the last data edge and the bit centre, so the
 datasheet states that the rising clock edges must come no earlier than
 1 us before the bit centres; no change was made to the design.
+
+9.6 The 15 mV eye after the OTA's resize
+----------------------------------------
+With the resized OTA (6.3) and the level samplers, the 15 mV pattern at tt
+and code 1 kept 4.592 sigma on the extracted core but 4.484 sigma on the
+schematic against 4.5 (chain, ``make schematic`` in the .ci/run of commit
+9671488, which stopped there). Its zeros were the worse side: the ones sat
+14.2 mV above the trip and the zeros 11.7 mV below it, since the
+comparator's trim residual at tt had moved to -0.9 mV. Tap 1 moved from 13.5
+to 14.4 mV, with Xr2 shortened by the same 9 um so that tap 2 and the floor
+of the adaptive mode stay where they were: 4.832 sigma on the schematic and
+4.766 on the extracted core (chain at tt and 15 mV, scratch runs through
+``signoff sim`` on the files of commit 7d7cf36).
+
+9.7 gmin agreement at ss_cold after the resize
+----------------------------------------------
+In the .ci/run of commit 7d7cf36 bb_out at gmin 1e-15 and 1e-16 differed by
+0.414 mV at ss_cold against 0.1 mV (opgmin), after 0.045 mV before the OTA
+was resized, while inm moved by 0.0008 mV. The figure is where the solver
+stops on bb_out, which sits behind the OTA's open-loop gain, as at the cold
+crossings (6.1): ngspice accepts bb_out within about 0.8 mV at reltol 1e-3,
+and at tighter tolerances this receive-state operating point does not
+converge. The row stands in signoff/pending with that reason; the drift row
+follows the same node over 50 ms in a transient.
+
+9.8 Deck slips in the .ci/run of 7d7cf36
+----------------------------------------
+That run ended in failure on three slips of the project's own files, none
+in a circuit. The powerup deck wrote its datasheet wave from v(xrx.vthr),
+which decode.inc no longer saves since the comparator's reference became
+vcmp, and ngspice stopped the run; the wave now takes vcmp, which is vthr in
+the pin-set mode. The drift deck includes chain.inc, whose stop time now
+adds the trip ramp's delay, without defining ramp_delay; it now sets 0. The
+out_of_reach lists of the rows noise and pseudo_resistor named the attempts
+in words, and signoff reads each entry as the file of a record; the records
+are now doc/records/noise_attempt_1.rst to 3 and
+pseudo_resistor_attempt_1.rst to 3. The same run missed gmin_bb at ss_cold
+(9.7).
