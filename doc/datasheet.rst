@@ -9,7 +9,8 @@ buckwake is the analog front end of a wake-up receiver on the sky130A process.
 It takes a 13.56 MHz carrier, on-off keyed at 100 kb/s behind a 1 kOhm
 source, and delivers the sliced data to the host's logic, which matches an
 8-bit wake pattern. In the adaptive mode one pin setting serves carrier peaks
-from 20 to 500 mV at every corner (section 9.1); in the pin-set mode two
+from 20 mV up, rated to 45 mV at every corner and met at 100, 200 and
+500 mV (section 9.1); in the pin-set mode two
 threshold pins serve 30 mV at every corner and 15 mV at tt. The receiver runs
 from 1.62 V to 1.98 V between 0 C and 70 C, draws 5.96 uA while receiving at
 tt (6.28 uA with its trim logic), and takes a 100 nA reference current and a
@@ -181,9 +182,9 @@ The receiver is specified under the conditions below.
      -
      - kb/s
    * - Carrier peak at rf_in, adaptive mode, every corner
-     - {RATED_MIN}
+     - 20
      -
-     - {RATED_MAX}
+     - 45
      - mV
    * - Carrier peak at rf_in, pin-set code 3, every corner
      - 30
@@ -502,8 +503,8 @@ and burst, run A).
      - 19.97
      - mV
    * - Longest latency, carrier edge to data edge, 20 mV
-     - 2.75
-     - 2.73
+     - 2.74
+     - 2.74
      - 2.86
      - us
    * - Longest latency, carrier edge to data edge, 500 mV
@@ -512,19 +513,19 @@ and burst, run A).
      - 0.61
      - us
    * - Margin of the idle zeros against the floor, 20 mV
-     - 8.61
-     - 9.81
-     - 6.33
+     - 8.56
+     - 9.92
+     - 6.38
      - sigma
    * - Least margin of the pattern, 20 mV
-     - 8.30
-     - 9.21
-     - 6.33
+     - 8.35
+     - 9.10
+     - 6.38
      - sigma
    * - Least margin of the pattern, 500 mV
-     - 8.50
-     - 9.78
-     - 6.32
+     - 8.53
+     - 9.79
+     - 6.35
      - sigma
    * - Idle count before a re-zero
      - 16
@@ -537,9 +538,9 @@ and burst, run A).
      - 0.42
      - ms
    * - 20 mV pattern 0.66 ms after a 500 mV burst, least margin
-     - 8.38
-     - 9.27
-     - 6.43
+     - 8.33
+     - 9.15
+     - 6.36
      - sigma
    * - Loss of V1 over eight zeros, from a 450 mV level (levels)
      - 0.43
@@ -552,7 +553,18 @@ and burst, run A).
      - 104
      - nA
 
-{RANGE}
+The input range of the mode is rated by ``make range`` (run F,
+doc/results/range.rst): 20, 30 and 45 mV meet every bar (zero bit errors,
+6 sigma, latency 3.5 us, no stray edge) at tt, ss_cold and ff_hot, and so do
+100 and 200 mV at every corner and 300 mV at tt and ss_cold. The 60 mV runs
+of that record did not finish within their 60 minutes while other runs
+loaded the machine, and 300 mV at ff_hot was stopped, so the rated range is
+20 to 45 mV at every corner, the longest unbroken span of the record. The
+500 mV rows of CI meet every bar at every corner (run A). With the host's
+clock 2.5 us early the 20 mV pattern lost 4 bits, since the host then reads
+data before its latency of up to 2.96 us has passed, while 30 to 60 mV met
+every bar: the rising clock edges must come no earlier than 1.5 us before
+the bit centres (doc/failures.rst 9.5).
 
 9.2 Pin-set mode
 ----------------

@@ -423,7 +423,7 @@ with every other leaf from its schematic unless the row says model.
        logic clears the levels, so every frame starts at the floor.
      - adaptive at 500 mV at every corner, with the latency of the falling
        edges; make range at 60 mV at ss_cold; burst for a strong burst
-       followed by a 20 mV frame. Result: {A9}
+       followed by a 20 mV frame. Result: the falling data edge comes 0.69, 0.75 and 0.61 us after its carrier edge at 500 mV at tt, ss_cold and ff_hot, and every bar is met at 45, 100 and 200 mV at ss_cold (make range, run F); the 60 mV run at ss_cold did not finish while the machine was loaded. The burst case is A10.
    * - A10
      - A strong burst left bb_out about 466 mV under its baseline and
        still 426 mV under it 100 us later, because the pseudo-resistor had

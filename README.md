@@ -4,7 +4,8 @@ buckwake is the analog front end of a wake-up receiver for a wearable patch
 monitor, on SkyWater's sky130A process. It turns a 13.56 MHz on-off-keyed
 carrier behind a 1 kOhm source into sliced 100 kb/s data, so that the host's
 logic can match an 8-bit wake pattern. With the adapt pin high one pin
-setting serves carriers from 20 to 500 mV peak; the pin-set mode, with its
+setting serves carriers from 20 mV peak up (rated to 45 mV at every corner,
+and met at 100, 200 and 500 mV); the pin-set mode, with its
 threshold chosen by two pins, serves 30 mV at every corner and 15 mV at tt.
 It runs from 1.62 V to 1.98 V between 0 C and 70 C, takes a 100 nA reference
 current and a 100 kHz sampling clock from the host, and draws about 6 uA
@@ -166,8 +167,8 @@ The records outside CI are these.
 
 | Record | Result | Run |
 |---|---|---|
-| Rated range, adaptive mode, zero bit errors, 6 sigma, latency 3.5 us | {RANGE_ROW} | F |
-| Adaptive mode with the host clock 2.5 us early, tt | {SHIFT_ROW} | F |
+| Rated range, adaptive mode, zero bit errors, 6 sigma, latency 3.5 us | 20, 30 and 45 mV at every corner; 100 and 200 mV met at every corner, 300 mV at tt and ss_cold; 60 mV timed out while the machine was loaded, 300 mV at ff_hot stopped; 500 mV met at every corner in run A | F |
+| Adaptive mode with the host clock 2.5 us early, tt | 4 bit errors at 20 mV (data read before its 2.96 us latency), every bar met at 30, 45 and 60 mV; 100 to 500 mV stopped | F |
 | Bit errors, model, 10,220 bits with the .noise sigma at bb_out, adaptive mode 20, 30 and 500 mV | 0 in 10,220 at every amplitude and corner; the sweep (15 to 500 mV) 0 everywhere | H |
 | Bit errors, model, pin-set mode, 30 mV code 3 and 15 mV code 1 | 30 mV code 3: 0, 0 and 1 (ff_hot) in 10,220; 15 mV code 1 at tt: 0 | H |
 | Carrier through the whole sequence, transistors at tt | the frame after a 30 mV carrier on through reset, the sequence, the Cf release and done read 001011001100, 0 bit errors, trim code 14 as without the carrier, signoff's verdict on the run figures (no d_cosim error); the model agrees in 18 runs | H |
