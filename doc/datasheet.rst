@@ -802,6 +802,17 @@ recovers the receiver: rst_n low (20 us in the recover bench), then start.
 After a 1 V burst the pattern at 30 mV decodes with no bit error at every
 corner (recover, run A).
 
+The powerup and drift rows gave no value in run A, from two deck slips
+fixed since (doc/failures.rst 9.8). Their fixed decks, run through
+``signoff sim signoff/wurx.toml powerup --corner tt,ss_cold,ff_hot`` and
+``drift --corner tt,ff_hot`` on the files of commit 765d3f8, give these
+figures: the pattern after a supply ramp decodes with 0 bit errors at every
+corner with margins of 10.87 sigma (ff_hot) to 12.86 sigma, the Cf release
+step is 0.054 to 0.269 mV (ff_hot) against 0.3 mV, the residuals of vgb and
+of the mirror gate at bb_out are 0.031 and 0.043 mV at most (ss_cold)
+against 0.1 mV, and bb_out moves by 0.032 mV at tt and 0.153 mV at ff_hot
+over 50 ms after the sequence against 0.3 mV.
+
 In the adaptive mode (adapt high) trim_sar also sequences the switches of
 the level sampler. The settle sequence and the search are those of the
 pin-set mode, with the same code for the same comparator, and clear_levels
