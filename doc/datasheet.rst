@@ -786,8 +786,9 @@ did before, a carrier in those clocks was stored and the receiver read
 every bit as a zero for seconds (doc/failures.rst 4.3).
 
 The power-up at tt is shown below, from the supply ramp through the settle
-sequence and the search to the pattern at 30 mV (run A, extracted core). The
-wave is sampled every 2 us.
+sequence and the search to the pattern at 30 mV (the fixed powerup deck on
+the files of commit 765d3f8, extracted core, section 10). The wave is sampled
+every 2 us.
 
 .. image:: plots/powerup_tt.png
 
