@@ -2,8 +2,9 @@
 * chain.inc : search timing of a chain run
 * ==============================================================================
 * The clock counts must equal the parameters of trim_sar. A deck sets
-* t_start and t_again (front.inc), and t_lead, the time from done to the
-* pattern beyond the first two bits, before it includes this file. The pattern
+* t_start and t_again (front.inc), t_lead, added to the two bits between done
+* and the pattern, and ramp_delay, the delay of the trip ramp (pattern.inc),
+* which the stop time includes, before it includes this file. The pattern
 * at tp follows the last sequence, which done_rise counts, and the deck stops
 * with no figure when done comes later than two bits before it.
 .param samples        = 19
